@@ -1,0 +1,13 @@
+* ac: transimpedance response of rumba_biquad
+.include ready.inc
+
+* mid-scale input with a unit AC current, so v(vout, vmid) reads in ohms
+IS 0 iin dc 25u ac 1
+
+.control
+op
+ac dec 40 10k 100meg
+let h = v(vout) - v(vmid)
+wrdata ac.txt h
+.endc
+.end

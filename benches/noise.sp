@@ -1,0 +1,12 @@
+* noise: output noise of rumba_biquad from 10 kHz to 10 MHz, from .noise
+.include ready.inc
+
+IS 0 iin dc 25u ac 1
+
+.control
+op
+noise v(vout, vmid) IS dec 40 10k 10meg 1
+setplot noise2
+print all > noise.txt
+.endc
+.end

@@ -1,0 +1,13 @@
+* offset: output offset of rumba_biquad at zero input
+.include ready.inc
+
+IS 0 iin dc 0
+
+.control
+tran 1n 2u 0 5n
+meas tran vout_avg avg v(vout) from=1.5u to=2u
+meas tran vmid_avg avg v(vmid) from=1.5u to=2u
+let vos = (vout_avg - vmid_avg) * 1000
+echo "vos_mv = $&vos"
+.endc
+.end

@@ -1,0 +1,112 @@
+"""Figures from the data files that the benches write; run as `python3 -m rumba.post BENCH`."""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from rumba.measure import (MeasureError, fit_pole_pair, passband_gain, rising_edge, settling_time, thd_db,
+                           worst)
+
+F0_NOMINAL = 3.979e6
+THD_FREQUENCY = 500e3
+THD_PERIODS = 4
+WAKE_CASES = {"50u": 50e-6, "1u": 1e-6}
+
+
+def columns(path, count):
+    """The numeric columns of an ngspice wrdata file, which must have exactly `count` of them."""
+    if not path.exists():
+        raise MeasureError(f"{path.name} is missing")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise MeasureError(f"{path.name} is not a table of numbers: {error}") from None
+    if data.shape[0] < 2 or data.shape[1] != count:
+        raise MeasureError(f"{path.name} has {data.shape[1]} columns and {data.shape[0]} rows, not {count} columns")
+    return data.T
+
+
+def ac(folder):
+    freq, real, imag = columns(folder / "ac.txt", 3)
+    response = real + 1j * imag
+    f0 = F0_NOMINAL
+    # Fit twice, so that the window follows the pole pair found
+    for _ in range(2):
+        f0, q, fp, _ = fit_pole_pair(freq, response, 0.1 * f0, 3 * f0)
+    gain = -passband_gain(freq, response, f0)
+    return {"f0_mhz": f0 / 1e6, "q": q, "fp_mhz": fp / 1e6, "gain_kohm": gain / 1e3}
+
+
+def noise(folder):
+    path = folder / "noise.txt"
+    if not path.exists():
+        raise MeasureError("noise.txt is missing")
+    totals = {}
+    for line in path.read_text().splitlines():
+        match = re.fullmatch(r"\s*onoise_total(\S*)\s*=\s*(\S+)\s*", line)
+        if match:
+            totals[match[1]] = float(match[2])
+    if "" not in totals:
+        raise MeasureError("noise.txt holds no onoise_total")
+    # One entry per device; the device's own parts carry a space in their names and are skipped above
+    bias = [value for name, value in totals.items() if ".xbias." in name]
+    if not bias:
+        raise MeasureError("noise.txt names no device of the bias cell")
+    return {"vn_uvrms": totals[""] * 1e6, "vn_bias_uvrms": float(np.sqrt(np.sum(np.square(bias)))) * 1e6}
+
+
+def thd(folder):
+    time, signal = columns(folder / "thd.txt", 2)
+    return {"thd_db": thd_db(time, signal, THD_FREQUENCY, THD_PERIODS)}
+
+
+def wake(folder):
+    """Each input case has its own DUT; READY is shared, as both wake from the same PD edge."""
+    figures, settled, finals = {}, {}, {}
+    pd_fall = None
+    for name in WAKE_CASES:
+        time, pd, output, ready, current = columns(folder / f"wake_{name}.txt", 5)
+        start = time[np.argmax(pd < 0.5 * pd.max())] if pd_fall is None else pd_fall
+        if pd_fall is None:
+            if not (pd[0] > 0.5 * pd.max() and np.any(pd < 0.5 * pd.max())):
+                raise MeasureError("PD does not fall in the record")
+            pd_fall = start
+        settled[name] = settling_time(time, output, pd_fall)
+        ready_rise = rising_edge(time, ready, 0.5 * ready.max(), after=pd_fall)
+        figures[f"ready_margin_{name}_us"] = (ready_rise - pd_fall - settled[name]) * 1e6
+        figures[f"t_wake_{name}_us"] = settled[name] * 1e6
+        finals[name] = output[-1]
+        if name == "50u":
+            tail = time >= time[-1] - 0.5e-6
+            figures["idd_ma"] = float(np.mean(current[tail])) * 1e3
+    high, low = WAKE_CASES["50u"], WAKE_CASES["1u"]
+    figures["gain_kohm"] = -(finals["50u"] - finals["1u"]) / (high - low) / 1e3
+    figures["t_wake_us"] = worst([settled[name] for name in WAKE_CASES]) * 1e6
+    figures["ready_margin_us"] = worst([figures[f"ready_margin_{name}_us"] for name in WAKE_CASES], largest=False)
+    return figures
+
+
+BENCHES = {"ac": ac, "noise": noise, "thd": thd, "wake": wake}
+
+
+def main(arguments=None):
+    arguments = sys.argv[1:] if arguments is None else arguments
+    if len(arguments) != 1 or arguments[0] not in BENCHES:
+        print(f"usage: python3 -m rumba.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        figures = BENCHES[arguments[0]](folder)
+    except MeasureError as error:
+        print(f"error: {arguments[0]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

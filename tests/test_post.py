@@ -1,0 +1,110 @@
+import shutil
+
+import numpy as np
+import pytest
+
+from rumba import post
+from test_measure import lowpass, step
+
+
+def run(bench, folder, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    code = post.main([bench])
+    out, err = capsys.readouterr()
+    figures = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in out.splitlines()}
+    return code, figures, err
+
+
+def test_ac_prints_the_pair_and_the_inverting_gain(tmp_path, capsys, monkeypatch):
+    freq = np.logspace(4, 8, 161)
+    response = lowpass(freq, 3.7e6, 0.97, -10.1e3, fp=80e6)
+    np.savetxt(tmp_path / "ac.txt", np.column_stack([freq, response.real, response.imag]))
+    code, figures, _ = run("ac", tmp_path, capsys, monkeypatch)
+    assert code == 0
+    assert figures["f0_mhz"] == pytest.approx(3.7, rel=1e-4)
+    assert figures["q"] == pytest.approx(0.97, rel=1e-4)
+    assert figures["gain_kohm"] == pytest.approx(10.1, rel=1e-3)
+
+
+def test_ac_reads_a_non_inverting_filter_as_negative_gain(tmp_path, capsys, monkeypatch):
+    freq = np.logspace(4, 8, 161)
+    response = lowpass(freq, 3.7e6, 0.97, 10.1e3, fp=80e6)
+    np.savetxt(tmp_path / "ac.txt", np.column_stack([freq, response.real, response.imag]))
+    code, figures, _ = run("ac", tmp_path, capsys, monkeypatch)
+    assert code == 0 and figures["gain_kohm"] == pytest.approx(-10.1, rel=1e-3)
+
+
+def test_ac_fails_on_a_garbled_file(tmp_path, capsys, monkeypatch, request):
+    shutil.copy(request.path.parent / "cases" / "ac_garbled.txt", tmp_path / "ac.txt")
+    code, figures, err = run("ac", tmp_path, capsys, monkeypatch)
+    assert code == 1 and not figures and "ac.txt" in err
+
+
+def test_missing_file_fails(tmp_path, capsys, monkeypatch):
+    for bench in ("ac", "noise", "thd", "wake"):
+        code, figures, err = run(bench, tmp_path, capsys, monkeypatch)
+        assert code == 1 and not figures and "missing" in err
+
+
+def test_noise_needs_a_total(tmp_path, capsys, monkeypatch, request):
+    shutil.copy(request.path.parent / "cases" / "noise_without_total.txt", tmp_path / "noise.txt")
+    code, _, err = run("noise", tmp_path, capsys, monkeypatch)
+    assert code == 1 and "onoise_total" in err
+
+
+def test_noise_sums_the_bias_cell_apart(tmp_path, capsys, monkeypatch):
+    (tmp_path / "noise.txt").write_text(
+        "onoise_total = 2.0e-04\n"
+        "onoise_total_n.xdut.xcore.xbias.xm1.nsg13_hv_nmos = 3.0e-05\n"
+        "onoise_total_n.xdut.xcore.xbias.xm1.nsg13_hv_nmos_thermal noise = 3.0e-05\n"
+        "onoise_total_n.xdut.xcore.xbias.xm2.nsg13_hv_pmos = 4.0e-05\n"
+        "onoise_total_n.xdut.xcore.xdvcc1.xm1.nsg13_hv_nmos = 1.0e-04\n")
+    code, figures, _ = run("noise", tmp_path, capsys, monkeypatch)
+    assert code == 0
+    assert figures["vn_uvrms"] == pytest.approx(200)
+    assert figures["vn_bias_uvrms"] == pytest.approx(50)
+
+
+def wake_files(folder, settle_50u, settle_1u, ready_at):
+    time = np.linspace(0, 5e-6, 50001)
+    pd = np.where(time < 1e-6, 1.2, 0.0)
+    ready = np.where(time >= ready_at, 1.2, 0.0)
+    current = np.full_like(time, 0.9e-3)
+    for name, amps, settle in (("50u", 50e-6, settle_50u), ("1u", 1e-6, settle_1u)):
+        tau = settle / np.log(100)
+        output = step(time, 1e-6, -1e4 * amps, tau)
+        np.savetxt(folder / f"wake_{name}.txt", np.column_stack([time, pd, output, ready, current]))
+
+
+@pytest.mark.parametrize("slow, fast", [("50u", "1u"), ("1u", "50u")])
+def test_wake_takes_the_worse_case_in_either_order(tmp_path, capsys, monkeypatch, slow, fast):
+    settle = {slow: 1.4e-6, fast: 0.7e-6}
+    wake_files(tmp_path, settle["50u"], settle["1u"], ready_at=2.1e-6)
+    code, figures, _ = run("wake", tmp_path, capsys, monkeypatch)
+    assert code == 0
+    assert figures["t_wake_us"] == pytest.approx(1.4, rel=0.02)
+    assert figures["ready_margin_us"] == pytest.approx(1.1 - 1.4, abs=0.02)
+    assert figures["gain_kohm"] == pytest.approx(10.0, rel=0.01)
+    assert figures["idd_ma"] == pytest.approx(0.9)
+
+
+def test_wake_without_a_pd_edge_fails(tmp_path, capsys, monkeypatch):
+    wake_files(tmp_path, 1e-6, 1e-6, ready_at=2.1e-6)
+    for name in ("50u", "1u"):
+        data = np.loadtxt(tmp_path / f"wake_{name}.txt")
+        data[:, 1] = 1.2
+        np.savetxt(tmp_path / f"wake_{name}.txt", data)
+    code, _, err = run("wake", tmp_path, capsys, monkeypatch)
+    assert code == 1 and "PD" in err
+
+
+def test_thd_from_a_file(tmp_path, capsys, monkeypatch):
+    time = np.linspace(0, 10e-6, 20001)
+    signal = -0.25 + 0.25 * (np.sin(2 * np.pi * 500e3 * time) + 0.01 * np.sin(4 * np.pi * 500e3 * time))
+    np.savetxt(tmp_path / "thd.txt", np.column_stack([time, signal]))
+    code, figures, _ = run("thd", tmp_path, capsys, monkeypatch)
+    assert code == 0 and figures["thd_db"] == pytest.approx(-40.0, abs=0.05)
+
+
+def test_unknown_bench_is_refused(capsys):
+    assert post.main(["nokit"]) == 2
