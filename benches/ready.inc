@@ -6,12 +6,8 @@ VDD vdd 0 {vdd}
 VDDD vddd 0 {vddd}
 VREF vref 0 {vdd}
 VMIRROR vmirror 0 {vdd}
-Xmirror ibias vmirror vref 0 bench_bias_mirror
-
-Xsensor iin 0 bench_sensor
-Xadc vout vmid 0 bench_adc
 
 Xbuf_en en vddd vddd 0 sg13g2_buf_1
 Xbuf_pre pre 0 vddd 0 sg13g2_buf_1
 
-Xdut iin vout vmid ibias en pre vdd vddd 0 rumba_biquad
+Xbench iin vout vmid en pre vdd vddd vmirror vref bench_rumba
