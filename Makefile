@@ -1,0 +1,27 @@
+# rumba-biquad build targets
+
+KIT_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+COSIM_CELLS := sg13g2_lgcp_1
+
+.DELETE_ON_ERROR:
+.PHONY: cosim
+
+cosim: build/rtl/rumba_seq.vvp
+
+# Sequencer for d_cosim
+build/rtl/rumba_seq.vvp: rtl/rumba_seq_cosim.sv rtl/rumba_seq.sv build/rtl/kit_cells.v
+	iverilog -g2012 -s rumba_seq_cosim -o $@ $^ $(KIT_VERILOG)/sg13g2_udp.v
+
+# Icarus stops on the ifnone edge paths that many kit cells carry, so we copy out of the kit's
+# library only the cells the sequencer instantiates.
+build/rtl/kit_cells.v: $(KIT_VERILOG)/sg13g2_stdcell.v Makefile
+	mkdir -p $(@D)
+	awk -v cells="$(COSIM_CELLS)" ' \
+	  BEGIN { n = split(cells, list, " "); for (i = 1; i <= n; i++) wanted[list[i]] = 1 } \
+	  /^`timescale/ { held = "" } \
+	  { held = held $$0 "\n" } \
+	  $$1 == "module" && ($$2 in wanted) { copying = 1; found[$$2] = 1; printf "%s", held; next } \
+	  copying { print } \
+	  /^`endcelldefine/ { copying = 0; held = "" } \
+	  END { for (c in wanted) if (!(c in found)) { print "no kit model for " c > "/dev/stderr"; exit 1 } }' \
+	  $< > $@

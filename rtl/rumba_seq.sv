@@ -1,0 +1,79 @@
+`timescale 1ns / 1ps
+
+// Power sequencer of the filter. PD high resets every flop at once and stops the clock in the kit's
+// clock gate, so the macro drops back to power-down from any state. When PD falls, a two-flop
+// synchroniser raises EN, the filter stays held in precharge for N_BIAS cycles while the bias settles,
+// and READY rises N_SETTLE cycles after PRE is released.
+module rumba_seq #(
+    parameter int N_BIAS   = 3,
+    parameter int N_SETTLE = 6
+) (
+    input  logic CLK,
+    input  logic PD,
+    output logic EN,
+    output logic PRE,
+    output logic READY
+);
+
+  localparam int CountMax   = (N_BIAS > N_SETTLE) ? N_BIAS : N_SETTLE;
+  localparam int CountWidth = $clog2(CountMax + 1);
+
+  // Encoded so that PRE and READY come straight from state bits.
+  typedef enum logic [1:0] {
+    STATE_BIAS   = 2'b00,
+    STATE_SETTLE = 2'b01,
+    STATE_READY  = 2'b11
+  } state_t;
+
+  logic gated_clock;
+  logic [1:0] wake_sync;
+  (* fsm_encoding = "none" *) state_t state;
+  logic [CountWidth-1:0] count;
+
+  // Clock gate
+  // GATE follows PD without a flop. Every flop but the first synchroniser stage holds D equal to its
+  // reset value while EN is low, so a short first edge or a reset released near an edge is harmless.
+  sg13g2_lgcp_1 clock_gate (
+      .GCLK(gated_clock),
+      .CLK (CLK),
+      .GATE(~PD)
+  );
+
+  // PD synchroniser
+  always_ff @(posedge gated_clock or posedge PD) begin
+    if (PD) wake_sync <= 2'b00;
+    else wake_sync <= {wake_sync[0], 1'b1};
+  end
+
+  assign EN = wake_sync[1];
+
+  // Bias and settle counts
+  always_ff @(posedge gated_clock or posedge PD) begin
+    if (PD) begin
+      state <= STATE_BIAS;
+      count <= '0;
+    end else if (EN) begin
+      case (state)
+        STATE_BIAS:
+          if (count == CountWidth'(N_BIAS - 1)) begin
+            state <= STATE_SETTLE;
+            count <= '0;
+          end else begin
+            count <= count + 1'b1;
+          end
+        STATE_SETTLE:
+          if (count == CountWidth'(N_SETTLE - 1)) begin
+            state <= STATE_READY;
+            count <= '0;
+          end else begin
+            count <= count + 1'b1;
+          end
+        default: ;
+      endcase
+    end
+  end
+
+  assign PRE   = ~state[0];
+  assign READY = state[1];
+
+endmodule
