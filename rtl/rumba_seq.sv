@@ -18,7 +18,8 @@ module rumba_seq #(
   localparam int CountMax   = (N_BIAS > N_SETTLE) ? N_BIAS : N_SETTLE;
   localparam int CountWidth = $clog2(CountMax + 1);
 
-  // Encoded so that PRE and READY come straight from state bits.
+  // We encode the states so that PRE and READY come from state bits and never glitch, and keep
+  // synthesis from encoding them afresh.
   typedef enum logic [1:0] {
     STATE_BIAS   = 2'b00,
     STATE_SETTLE = 2'b01,

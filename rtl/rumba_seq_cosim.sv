@@ -2,7 +2,7 @@
 
 // Sequencer top for ngspice's d_cosim
 module rumba_seq_cosim (
-    // The shim puts the first bit of each SPICE vector on the MSB, so the instance lists [clk pd] and
+    // The shim puts the first bit of each SPICE vector on the MSB, so the d_cosim instance lists [clk pd] and
     // [en pre ready] in this order.
     input  wire [1:0] digital_in,
     output wire [2:0] digital_out
