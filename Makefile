@@ -12,8 +12,8 @@ cosim: build/rtl/rumba_seq.vvp
 build/rtl/rumba_seq.vvp: rtl/rumba_seq_cosim.sv rtl/rumba_seq.sv build/rtl/kit_cells.v
 	iverilog -g2012 -s rumba_seq_cosim -o $@ $^ $(KIT_VERILOG)/sg13g2_udp.v
 
-# Icarus stops on the ifnone edge paths that many kit cells carry, so we copy out of the kit's
-# library only the cells the sequencer instantiates.
+# Icarus complains about every ifnone edge path in the kit's library, so we copy out of it only the
+# cells that the sequencer instantiates.
 build/rtl/kit_cells.v: $(KIT_VERILOG)/sg13g2_stdcell.v Makefile
 	mkdir -p $(@D)
 	awk -v cells="$(COSIM_CELLS)" ' \
