@@ -1,0 +1,35 @@
+* DVCC2: NMOS pair, class-A PMOS X stage, one Z- output
+.subckt dvcc2 Y X XS ZN PB PC NB NC EN ENB VDD VSS
+
+* input pair and mirror
+XMt tail NB VSS VSS sg13_hv_nmos w=30u l=2u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u ; 6 NB units, 60 uA
+XM1 G Y tail VSS sg13_hv_nmos w=24u l=0.5u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u ; 30 uA, gm/ID 16, sets the loop gain with Cc
+XM2 D XS tail VSS sg13_hv_nmos w=24u l=0.5u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u ; matched to XM1
+XM3 D D VDD VDD sg13_hv_pmos w=8u l=0.45u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; 30 uA, gm/ID 6, fast mirror pole
+XM4 G D VDD VDD sg13_hv_pmos w=8u l=0.45u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; matched to XM3
+
+* compensation, the zero cancels the X-node pole
+XRz G cz VSS rppd w=2e-6 l=6.5e-6
+XCc VDD cz cap_cmim w=22e-6 l=22e-6
+
+* X stage
+XMx xp G VDD VDD sg13_hv_pmos w=30u l=0.45u ng=4 as=7.95p ad=5.7p ps=47.12u pd=31.52u ; 30 uA quiescent, 15 to 100 uA, gm/ID 10
+XMxc X PC xp VDD sg13_hv_pmos w=64u l=0.5u ng=4 as=16.96p ad=12.16p ps=98.12u pd=65.52u ; 1.3x PC density keeps XMx saturated at 100 uA
+XMnx xn NB VSS VSS sg13_hv_nmos w=15u l=2u ng=2 as=5.1p ad=2.85p ps=31.36u pd=15.76u ; 3 NB units, 30 uA
+XMnxc X NC xn VSS sg13_hv_nmos w=15u l=0.5u ng=2 as=5.1p ad=2.85p ps=31.36u pd=15.76u ; 3 NC units
+
+* Z- output through the flip mirror
+XMzf zfp G VDD VDD sg13_hv_pmos w=30u l=0.45u ng=4 as=7.95p ad=5.7p ps=47.12u pd=31.52u ; copy of XMx
+XMzfc F PC zfp VDD sg13_hv_pmos w=64u l=0.5u ng=4 as=16.96p ad=12.16p ps=98.12u pd=65.52u ; copy of XMxc
+XMfd fd F VSS VSS sg13_hv_nmos w=6u l=0.45u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; 30 uA, gm/ID 10, flip pole near 1 GHz
+XMfdc F NC fd VSS sg13_hv_nmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; wide-swing diode, matches the drain of XMfo
+XMfo fo F VSS VSS sg13_hv_nmos w=6u l=0.45u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; matched to XMfd
+XMfoc ZN NC fo VSS sg13_hv_nmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; matched to XMfdc
+XMps psp PB VDD VDD sg13_hv_pmos w=48u l=2u ng=4 as=12.72p ad=9.12p ps=74.12u pd=49.52u ; 3 PB units, cancels the 30 uA quiescent current
+XMpsc ZN PC psp VDD sg13_hv_pmos w=48u l=0.5u ng=4 as=12.72p ad=9.12p ps=74.12u pd=49.52u ; 3 PC units
+
+* power-down
+XMoff1 G EN VDD VDD sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; holds the X stage and its copy off
+XMoff2 F ENB VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; parks the flip mirror at VSS
+
+.ends dvcc2
