@@ -5,7 +5,7 @@
 XMt tail PB VDD VDD sg13_hv_pmos w=128u l=2u ng=8 as=29.12p ad=24.32p ps=163.6u pd=131u ; 8 PB units, 80 uA, uncascoded for headroom at ss_cold
 XM1 G Y tail VDD sg13_hv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; 40 uA, gm/ID 9.8, sets the loop gain with Cc
 XM2 D XS tail VDD sg13_hv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; matched to XM1
-XM3 D D VSS VSS sg13_hv_nmos w=11u l=0.8u ng=2 as=3.74p ad=2.09p ps=23.36u pd=11.76u ; 40 uA, gm/ID 8, mirror pole above 1 GHz
+XM3 D D VSS VSS sg13_hv_nmos w=11u l=0.8u ng=2 as=3.74p ad=2.09p ps=23.36u pd=11.76u ; 40 uA, gm/ID 8, short for a fast mirror pole
 XM4 G D VSS VSS sg13_hv_nmos w=11u l=0.8u ng=2 as=3.74p ad=2.09p ps=23.36u pd=11.76u ; matched to XM3
 
 * compensation, the zero cancels the X-node pole
@@ -31,7 +31,7 @@ XMpz2c ZP2 PC z2p VDD sg13_hv_pmos w=64u l=0.5u ng=4 as=16.96p ad=12.16p ps=98.1
 * Z- output through the flip mirror
 XMzf zfn G VSS VSS sg13_hv_nmos w=20u l=0.8u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; copy of XMx
 XMzfc F NC zfn VSS sg13_hv_nmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; copy of XMxc
-XMfd fd F VDD VDD sg13_hv_pmos w=11u l=0.45u ng=2 as=3.74p ad=2.09p ps=23.36u pd=11.76u ; 40 uA, gm/ID 6, short for a flip pole near 1 GHz
+XMfd fd F VDD VDD sg13_hv_pmos w=11u l=0.45u ng=2 as=3.74p ad=2.09p ps=23.36u pd=11.76u ; 40 uA, gm/ID 6, short for a fast flip node
 XMfdc F PC fd VDD sg13_hv_pmos w=64u l=0.5u ng=4 as=16.96p ad=12.16p ps=98.12u pd=65.52u ; wide-swing diode, matches the drain of XMfo
 XMfo fo F VDD VDD sg13_hv_pmos w=11u l=0.45u ng=2 as=3.74p ad=2.09p ps=23.36u pd=11.76u ; matched to XMfd
 XMfoc ZN PC fo VDD sg13_hv_pmos w=64u l=0.5u ng=4 as=16.96p ad=12.16p ps=98.12u pd=65.52u ; matched to XMfdc

@@ -21,7 +21,7 @@ XMnxc X NC xn VSS sg13_hv_nmos w=15u l=0.5u ng=2 as=5.1p ad=2.85p ps=31.36u pd=1
 * Z- output through the flip mirror
 XMzf zfp G VDD VDD sg13_hv_pmos w=30u l=0.45u ng=4 as=7.95p ad=5.7p ps=47.12u pd=31.52u ; copy of XMx
 XMzfc F PC zfp VDD sg13_hv_pmos w=64u l=0.5u ng=4 as=16.96p ad=12.16p ps=98.12u pd=65.52u ; copy of XMxc
-XMfd fd F VSS VSS sg13_hv_nmos w=6u l=0.45u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; 30 uA, gm/ID 10, flip pole near 1 GHz
+XMfd fd F VSS VSS sg13_hv_nmos w=6u l=0.45u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; 30 uA, gm/ID 10, short for a fast flip node
 XMfdc F NC fd VSS sg13_hv_nmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; wide-swing diode, matches the drain of XMfo
 XMfo fo F VSS VSS sg13_hv_nmos w=6u l=0.45u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; matched to XMfd
 XMfoc ZN NC fo VSS sg13_hv_nmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; matched to XMfdc
