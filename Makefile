@@ -4,9 +4,21 @@ KIT_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 COSIM_CELLS := sg13g2_lgcp_1
 
 .DELETE_ON_ERROR:
-.PHONY: cosim
+.PHONY: cosim test typical gmid
 
 cosim: build/rtl/rumba_seq.vvp
+
+test:
+	python3 -m pytest -q tests
+
+# Main job at typical: the response, wake-up and noise of the whole circuit
+typical: cosim
+	for bench in ac wake noise; do \
+	  signoff sim signoff/rumba_biquad.toml $$bench --corner tt || exit 1; \
+	done
+
+gmid:
+	python3 sizing/gmid.py
 
 # Sequencer for d_cosim
 build/rtl/rumba_seq.vvp: rtl/rumba_seq_cosim.sv rtl/rumba_seq.sv build/rtl/kit_cells.v

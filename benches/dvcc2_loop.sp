@@ -1,86 +1,52 @@
-* DVCC2 X-follower loop gain, Z transfer phase, Z output resistance and X-node capacitance
+* dvcc2_loop: DVCC2 follower loop in the whole circuit, and the Z transfer of the cell on its own
+.include awake.inc
+.include dvcc_block.inc
 
-* supplies, IBIAS from a PMOS mirror on its own supply
-Vdd vdd 0 {vdd}
-Vdut vdd vdut 0
-Vref vref 0 {vdd}
-Iref pref 0 10u
-XMr1 pref pref vref vref sg13_hv_pmos w=16u l=2u as=5.44p ad=5.44p ps=32.68u pd=32.68u
-XMr2 ibias pref vref vref sg13_hv_pmos w=16u l=2u as=5.44p ad=5.44p ps=32.68u pd=32.68u
-Vmid mid0 0 {vdd/2}
-Rmid mid0 mid 10
+* whole circuit at mid-scale, DVCC2's loop opened between X and XS with R1 in place
+IS 0 iin dc 25u
+Xdut iin vout vmid ibias en pre vdd vddd 0 x1 x1 drive sense vmid rumba_core
+.include middlebrook.inc
 
-* controls at their active levels
-Ven en0 0 {vdd}
-Ren en0 en 1k
-Venb enb0 0 0
-Renb enb0 enb 1k
-Vpre pre0 0 0
-Rpre pre0 pre 1k
-Vpreb preb0 0 {vdd}
-Rpreb preb0 preb 1k
-
-* bias cell, mid-rail stand-in diode on IMID
-Xbias ibias imid pb pc nb nc en enb pre preb vdd 0 bias
-XMmid imid imid vdd vdd sg13_hv_pmos w=16u l=2u as=5.44p ad=5.44p ps=32.68u pd=32.68u
-
-* DVCC2 with Y at node A level, loop opened between X and XS
-Vy y0 0 dc {vdd/2+0.25} ac 0
-Ry y0 y 100
-Xdut y x xs zn pb pc nb nc en enb vdut 0 dvcc2
-Vinj xs x dc 0 ac 0
-Vir x xr 0
-XR1 xr mid 0 rppd w=1e-6 l=38.3e-6
+* the cell on its own, Y at the node A level
+VY y0 0 dc {vdd/2+0.25} ac 0
+RY y0 y 100
+VDUT vdd vdut 0
+Xcell y x xs zn pb pc nb nc block_en block_enb vdut 0 dvcc2
+VXS xs x dc 0 ac 0
+XR1 x block_mid 0 rppd w=1u l=38.65u
 
 * Z output held at the node B level
-Vzn zn zb dc 0 ac 0
-Vzb zb 0 {vdd/2-0.25}
-C2 zn mid 4p
+VZN zn zb dc 0 ac 0
+VZB zb 0 {vdd/2-0.25}
+XC2 zn block_mid cap_cmim w=51.6u l=51.6u
 
 * second copy, loop broken for AC only, reads the X-node capacitance apart from XS
-Vycopy ycopy 0 {vdd/2+0.25}
-Vmidcopy midcopy 0 {vdd/2}
-Xcopy ycopy xo xso zb pb pc nb nc en enb vdd 0 dvcc2
-Lbreak xo xso 1
-Cbreak xso 0 1
-Iprobe 0 xo dc 0 ac 0
-XR1copy xo midcopy 0 rppd w=1e-6 l=38.3e-6
+VYCOPY ycopy 0 {vdd/2+0.25}
+VMIDCOPY midcopy 0 {vdd/2}
+Xcopy ycopy xo xso zb pb pc nb nc block_en block_enb vdd 0 dvcc2
+LBREAK xo xso 1
+CBREAK xso 0 1
+IPROBE 0 xo dc 0 ac 0
+XR1COPY xo midcopy 0 rppd w=1u l=38.65u
 
 .control
 * quiescent current with Y at mid-rail
 op
-let vmid = v(mid0)
-let ysig = vmid + 0.25
+let ymid = v(block_mid0)
+let ysig = ymid + 0.25
 set ysig = "$&ysig"
-alter vy dc = $&vmid
+alter vy dc = $&ymid
 op
 let iq = i(vdut)*1e6
 echo "iq_ua = $&iq"
 alter vy dc = $ysig
 
-* loop gain
-alter vinj acmag = 1
-ac dec 40 1k 10g
-let loop = -v(x)/v(xs)
-let loop_db = db(loop)
-let loop_deg = 180/pi*cph(loop)
-let fu_hz = -1
-meas ac fu_hz when loop_db=0
-if fu_hz > 0
-  meas ac phase_at_fu_deg find loop_deg at=fu_hz
-  let pm = 180 + phase_at_fu_deg
-  let fu_mhz = fu_hz/1e6
-  echo "fu_mhz = $&fu_mhz"
-  echo "pm_deg = $&pm"
-end
-
-* Z transfer at f0, sign-corrected so that 0 is ideal for Z- too
-alter vinj acmag = 0
+* Z transfer at f0, sign-corrected so that 0 is ideal
 alter vy acmag = 1
 ac lin 1 3.98meg 3.98meg
 let zn_deg = 180/pi*cph(-i(vzn))
 echo "zphase_deg = $&zn_deg"
-let cxs = imag(-i(vinj)/v(x))/(2*pi*3.98meg)
+let cxs = imag(-i(vxs)/v(x))/(2*pi*3.98meg)
 set cxs = "$&cxs"
 
 * X-node capacitance of the broken copy, plus the XS gate as seen in the closed loop

@@ -8,13 +8,10 @@ XMREF gate gate VREF VREF sg13_hv_pmos w=16u l=2u as=5.44p ad=5.44p ps=32.68u pd
 XMOUT IBIAS gate VMIRROR VMIRROR sg13_hv_pmos w=16u l=2u as=5.44p ad=5.44p ps=32.68u pd=32.68u
 .ends bench_bias_mirror
 
-* The macro as the chip sees it: sensor output impedance (10 MOhm, 0.2 pF), the ADC input buffer
-* (0.2 pF on VOUT and on VMID) and the IBIAS mirror
-.subckt bench_rumba IIN VOUT VMID EN PRE VDD VDDD VMIRROR VREF
-RSENSOR IIN 0 10meg
-CSENSOR IIN 0 0.2p
+* sensor output impedance (10 MOhm, 0.2 pF) and the ADC input buffer (0.2 pF on VOUT and on VMID)
+.subckt bench_load IIN VOUT VMID VSS
+RSENSOR IIN VSS 10meg
+CSENSOR IIN VSS 0.2p
 CADC_OUT VOUT VMID 0.2p
-CADC_MID VMID 0 0.2p
-Xmirror ibias VMIRROR VREF 0 bench_bias_mirror
-Xdut IIN VOUT VMID ibias EN PRE VDD VDDD 0 rumba_biquad
-.ends bench_rumba
+CADC_MID VMID VSS 0.2p
+.ends bench_load

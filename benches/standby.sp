@@ -10,7 +10,9 @@ VDDD vddd 0 {vddd}
 VREF vref 0 {vdd}
 VMIRROR vmirror 0 {vdd}
 IS 0 iin dc 50u
-Xbench iin vout vmid en_l pre_l vdd vddd vmirror vref bench_rumba
+Xmirror ibias vmirror vref 0 bench_bias_mirror
+Xload iin vout vmid 0 bench_load
+Xdut iin vout vmid ibias en_l pre_l vdd vddd 0 rumba_biquad
 
 * The macro's pins, VDD and VDDD, and the current that its IBIAS pin draws from the mirror
 .control

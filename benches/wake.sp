@@ -14,14 +14,18 @@ VDD50 vdd50 0 {vdd}
 VDDD50 vddd50 0 {vddd}
 VMIRROR50 vmirror50 0 {vdd}
 IS50 0 iin50 dc 50u
-Xcase50 iin50 vout50 vmid50 en_l pre_l vdd50 vddd50 vmirror50 vref bench_rumba
+Xmirror50 ibias50 vmirror50 vref 0 bench_bias_mirror
+Xload50 iin50 vout50 vmid50 0 bench_load
+Xdut50 iin50 vout50 vmid50 ibias50 en_l pre_l vdd50 vddd50 0 rumba_biquad
 
 * small input, where a charge kick that does not scale with the input shows
 VDD1 vdd1 0 {vdd}
 VDDD1 vddd1 0 {vddd}
 VMIRROR1 vmirror1 0 {vdd}
 IS1 0 iin1 dc 1u
-Xcase1 iin1 vout1 vmid1 en_l pre_l vdd1 vddd1 vmirror1 vref bench_rumba
+Xmirror1 ibias1 vmirror1 vref 0 bench_bias_mirror
+Xload1 iin1 vout1 vmid1 0 bench_load
+Xdut1 iin1 vout1 vmid1 ibias1 en_l pre_l vdd1 vddd1 0 rumba_biquad
 
 .control
 set wr_singlescale

@@ -21,8 +21,8 @@ xreference IMID IMID VDD VDD sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16
 xtail tail IMID VDD VDD sg13_hv_pmos w=32u l=1u ng=2 as=10.88p ad=6.08p ps=65.36u pd=32.76u ; 4 units, 40 uA, VSD 0.63 V against 0.2 V saturation at ss_cold
 
 * input pair and mirror load
-xsense mirror FB tail tail sg13_hv_pmos w=72u l=1u ng=4 as=19.08p ad=13.68p ps=110.1u pd=73.52u ; 20 uA at gm/ID 11.7, gm 0.24 mS, bulk on tail for headroom at ss_cold
-xplus gate TAP tail tail sg13_hv_pmos w=72u l=1u ng=4 as=19.08p ad=13.68p ps=110.1u pd=73.52u ; same as xsense
+xsense mirror FB tail tail sg13_hv_pmos w=16u l=0.5u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; 20 uA at gm/ID 9, gm 0.18 mS, bulk on tail for headroom at ss_cold
+xplus gate TAP tail tail sg13_hv_pmos w=16u l=0.5u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; same as xsense, small gate so the buffer's start-up kicks the tap little
 xdiode mirror mirror VSS VSS sg13_hv_nmos w=16u l=2u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u ; 20 uA at gm/ID 7.8, low gm so the load adds little noise
 xload gate mirror VSS VSS sg13_hv_nmos w=16u l=2u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u ; same as xdiode
 

@@ -1,0 +1,95 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reviewers who had only the specification and the
+plan. They worked concrete cases by hand and with small numeric models, and reported only faults they
+could show with a failing case. A second reading of the plan added cases S1 to S3. Every finding below
+changed the plan before the first cut, unless its row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 12 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The Z outputs copy the whole X current, including the current into a Miller capacitor on X and the
+       X node's own capacitance. With 0.59 pF on X, Q reads 0.83 to 0.86 and f0 3.5 MHz at every corner.
+     - blocks q, f0
+     - Compensation at the X device's gate, never on X. The X node is kept under 0.15 pF and the follower's
+       lag is set to cancel the lead of R·Cx at f0.
+     - dvcc1_loop and dvcc2_loop print the phase of i_Z/v_Y at f0 for each Z output (row zphase, stretch);
+       ac.q at every corner
+   * - R2
+     - A free-running clock into seven to ten flip-flops held in reset draws 1.7 to 2.4 uA at ff, 1.32 V,
+       so standby reaches 3.7 uA.
+     - blocks standby_current
+     - The sequencer's clock passes the kit's latch clock gate, closed while PD is high.
+     - The standby bench runs the sequencer in d_cosim, where the gate's current cannot show. The gate-level
+       standby run is not built yet and stands in the pending list.
+   * - R3
+     - A Z- output takes its quiescent current from the other bias line, so the two lines' noise reaches
+       node B unmatched: 341 uVrms at VOUT from that term alone.
+     - blocks noise
+     - RC filters under 0.5 MHz on the NB and PB gate lines, bypassed while PRE is high.
+     - noise bench at every corner, printing the bias cell's share (vn_bias_uvrms) beside the total
+   * - R4
+     - IBIAS shunted to VSS in power-down lets an upstream PMOS mirror keep 10 uA flowing.
+     - blocks standby_current
+     - In power-down the reference diode is disconnected and IBIAS is pulled to VDD.
+     - standby bench, with IBIAS fed by a PMOS mirror on its own supply source, whose current is counted
+   * - R5
+     - The model without node capacitances misses the transistors' f0 by 5.9%.
+     - blocks model_f0
+     - The model carries the node capacitances and each DVCC's complex current transfer.
+     - The model is not built yet and stands in the pending list.
+   * - R6
+     - The active budget was quiescent only. At a 50 uA input, 1.18 to 1.23 mA.
+     - risks active_current
+     - Budget at full-scale input, class-A NMOS output on the mid-rail buffer.
+     - wake.idd_ma at a 50 uA input
+   * - R7
+     - The sensor's 0.2 pF and 0.15 pF of parasitics per node, plus the ADC pole read into f0, put f0 at
+       tt at 3.56 to 3.60 MHz.
+     - risks f0
+     - Node budgets, and f0 and Q read as the complex pole pair of a fit with one real output pole.
+     - ac.f0_mhz at tt; the fit's known-answer tests with an added real pole
+   * - R8
+     - IIN held at VSS until PRE fell, so the sensor's 0.2 pF pulled 63 mV out of node A at release, which
+       a 1 uA input cannot settle before READY.
+     - risks ready_margin
+     - IIN is steered onto node A at EN, while the hold switch ties node A to the driven VMID.
+     - wake bench at 50 uA and 1 uA
+   * - R9
+     - The wake line summed to 1.06 to 1.16 us, over the 1 us stretch.
+     - minor (stretch)
+     - EN from the second synchroniser flip-flop, N_BIAS = 3.
+     - wake.t_wake_us against the stretch row
+   * - R10
+     - An allowance of 8% on Q assumed 100 MHz of follower bandwidth at tt only. At ff_hot Q reaches 1.10.
+     - minor
+     - Replaced by the phase budget of R1 at every corner.
+     - dvcc1_loop and dvcc2_loop at every corner
+   * - S1
+     - Supplies rising with PD already low leave the sequencer in a random state, and PD held high for only
+       1 us lets READY rise while the divider tap (7.5 us time constant) is still far from mid-rail.
+     - blocks wake at power-up
+     - PD must be high while the supplies rise and stay high for the tap's settling time at ss_cold. The
+       datasheet states that minimum.
+     - powerup bench (supply ramp, then wake) at ss_cold
+   * - S2
+     - Wake measured only at 50 uA hides a slow tail at 1 uA: a gate-line error left when the filter bypass
+       opens settles to the 0.1 mV band only 2.2 us after PD falls.
+     - risks wake
+     - wake.t_wake_us is the larger of the 1 uA and 50 uA cases, each with its own 1% band, and
+       ready_margin_us the smaller.
+     - wake bench; the post script's tests in both orders
+   * - S3
+     - With one configuration of kind models, a drawn DVCC that breaks a spacing rule but extracts and
+       simulates correctly would be released.
+     - blocks release of the layout
+     - Each drawn DVCC gets its own configuration of kind analog, with DRC and LVS, beside the models one.
+     - Not built yet: the layouts stand in the pending list.
