@@ -89,7 +89,22 @@ def wake(folder):
     return figures
 
 
-BENCHES = {"ac": ac, "noise": noise, "thd": thd, "wake": wake}
+def powerup(folder):
+    """Wake after a supply ramp: VOUT must settle before READY, with VMID already at mid-rail."""
+    time, pd, output, ready, vmid, vdd = columns(folder / "powerup.txt", 6)
+    high = pd > 0.5 * pd.max()
+    falls = np.flatnonzero(high[:-1] & ~high[1:])
+    if len(falls) != 1:
+        raise MeasureError(f"PD falls {len(falls)} times in the record, not once")
+    pd_fall = time[falls[0] + 1]
+    settled = settling_time(time, output, pd_fall)
+    ready_rise = rising_edge(time, ready, 0.5 * ready.max(), after=pd_fall)
+    at_ready = np.searchsorted(time, ready_rise)
+    return {"t_wake_us": settled * 1e6, "ready_margin_us": (ready_rise - pd_fall - settled) * 1e6,
+            "vmid_error_mv": (vmid[at_ready] - vdd[-1] / 2) * 1e3}
+
+
+BENCHES = {"ac": ac, "noise": noise, "thd": thd, "wake": wake, "powerup": powerup}
 
 
 def main(arguments=None):

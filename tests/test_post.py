@@ -41,7 +41,7 @@ def test_ac_fails_on_a_garbled_file(tmp_path, capsys, monkeypatch, request):
 
 
 def test_missing_file_fails(tmp_path, capsys, monkeypatch):
-    for bench in ("ac", "noise", "thd", "wake"):
+    for bench in ("ac", "noise", "thd", "wake", "powerup"):
         code, figures, err = run(bench, tmp_path, capsys, monkeypatch)
         assert code == 1 and not figures and "missing" in err
 
@@ -108,3 +108,30 @@ def test_thd_from_a_file(tmp_path, capsys, monkeypatch):
 
 def test_unknown_bench_is_refused(capsys):
     assert post.main(["nokit"]) == 2
+
+
+def powerup_file(folder, pd_falls):
+    time = np.linspace(0, 74e-6, 74001)
+    pd = np.where(time < 70e-6, 1.08, 0.0)
+    if pd_falls == 2:
+        pd = np.where((time > 30e-6) & (time < 31e-6), 0.0, pd)
+    ready = np.where(time >= 71.1e-6, 1.08, 0.0)
+    output = step(time, 70e-6, -0.01, 0.8e-6 / np.log(100))
+    vmid = np.full_like(time, 1.503)
+    vdd = np.full_like(time, 3.0)
+    np.savetxt(folder / "powerup.txt", np.column_stack([time, pd, output, ready, vmid, vdd]))
+
+
+def test_powerup_margin_and_mid_rail(tmp_path, capsys, monkeypatch):
+    powerup_file(tmp_path, 1)
+    code, figures, _ = run("powerup", tmp_path, capsys, monkeypatch)
+    assert code == 0
+    assert figures["t_wake_us"] == pytest.approx(0.8, rel=0.01)
+    assert figures["ready_margin_us"] == pytest.approx(0.3, abs=0.01)
+    assert figures["vmid_error_mv"] == pytest.approx(3.0, abs=0.01)
+
+
+def test_powerup_with_two_pd_edges_fails(tmp_path, capsys, monkeypatch):
+    powerup_file(tmp_path, 2)
+    code, _, err = run("powerup", tmp_path, capsys, monkeypatch)
+    assert code == 1 and "PD falls 2 times" in err
