@@ -1,0 +1,125 @@
+# rumba-biquad
+
+rumba-biquad is a transimpedance lowpass hard macro on IHP SG13G2 for the anti-alias stage between a
+current-output sensor and the ADC of an automotive sensor-interface chip. It has a corner of 3.98 MHz at
+Q = 1 and a passband gain of -10 kOhm, runs from 3.0 to 3.6 V over -40 to 125 C, and powers down between
+samples. The filter is the two-DVCC mixed-mode biquad of "Mixed-mode biquadratic filter using two DVCCs,
+two grounded capacitors and three grounded resistors" (Section II, transimpedance responses), with the
+sensor current entering the Iin3 node.
+
+## How it works
+
+Every resistor and capacitor returns to an internal mid-rail VMID, which is the signal ground of the
+filter, and VOUT is read against VMID. Each DVCC forces its X terminal to follow Y and copies the X
+current to its Z outputs.
+
+```
+                 +------------------- Z1+ ----------------------+
+                 |                                              |
+ IIN --[hold]--> A ---------> Y                      Y <------- B <----- Z- (DVCC1)
+                 |         DVCC2  X --R1-- VMID    DVCC1  X --R2-- VMID
+                C1            Z- ------------------> B      Z2+ ------> VOUT --R3-- VMID
+                 |                                   |                   |
+                VMID                                C2                 0.2 pF ADC
+                                                     |
+                                                    VMID
+
+ IBIAS --> [bias] --NB, NC, PB, PC (RC filtered)--> DVCC1, DVCC2
+                  --IMID--> [midrail] --> VMID  (rhigh divider tap, two-stage buffer)
+ CLK, PD --> [rumba_seq] --EN, PRE--> [lshift] --> bias, midrail, hold, DVCCs;  READY
+```
+
+With C1 = C2 = 4 pF and R1 = R2 = R3 = 10 kOhm,
+
+    vOUT/I = -R3·G1·G2 / (s²·C1·C2 + s·C1·G2 + G1·G2),   f0 = 1/(2π·sqrt(R1·R2·C1·C2)),   Q = sqrt(R2·C2/(R1·C1))
+
+The Z outputs also copy the current into the X node's own capacitance, a lead of R·Cx, so each DVCC keeps
+its compensation off X and sets its follower's lag to cancel that lead at f0. Node capacitances pull f0 about
+5% below 3.98 MHz at typical.
+
+In power-down (PD high) every bias line sits at its off rail, IBIAS is pulled to VDD, the hold switches tie
+nodes A and B and VOUT to VMID, and VMID is tied to the always-on divider tap. When PD falls, the sequencer
+synchronises it, raises EN, holds the filter in precharge for 3 clock cycles, releases it and raises READY
+6 cycles later.
+
+| Block | File |
+|---|---|
+| DVCC1, PMOS pair, class-A NMOS X stage, Z1+, Z2+ and Z- | cells/dvcc1.spice |
+| DVCC2, NMOS pair, class-A PMOS X stage, Z- | cells/dvcc2.spice |
+| cascode bias tree with filtered gate lines, start-up kicks and power-down switches | cells/bias.spice |
+| rhigh divider, filtered tap and two-stage mid-rail buffer | cells/midrail.spice |
+| precharge and sensor-steering switches | cells/hold.spice |
+| 1.2 V to 3.3 V level shifter | cells/lshift.spice |
+| top level, with the passives and estimated wire loads | cells/rumba_biquad.spice |
+| sequencer | rtl/rumba_seq.sv |
+
+## Ports
+
+| Port | Direction | Domain | Function |
+|---|---|---|---|
+| VDD, VSS | supply | 3.0 to 3.6 V | analog supply and ground |
+| VDDD | supply | 1.08 to 1.32 V | sequencer and level-shifter inputs |
+| IIN | input | analog | sensor current, 0 to 50 uA into the pin |
+| VOUT | output | analog | lowpass output, -10 kOhm, read against VMID |
+| VMID | output | analog | mid-rail, reference for the ADC |
+| IBIAS | input | analog | 10 uA reference sunk by the macro |
+| CLK | input | VDDD | 10 MHz clock, free-running |
+| PD | input | VDDD | power-down, asynchronous, high is off |
+| READY | output | VDDD | VOUT is valid |
+
+PD must be high while the supplies rise and for at least 60 us after they reach their level, since the
+divider tap settles slowly (54 us to 1 mV at ss_cold). A sampling capacitor must not hang on VOUT directly,
+because VOUT has the 10 kOhm output impedance of R3.
+
+## Results
+
+Figures from the schematic (first-cut transistors with estimated wire loads, no layout yet), each from
+`signoff sim signoff/rumba_biquad.toml BENCH --corner CORNER` at the commit that carries this table.
+
+| Figure | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| f0 | 3.582 to 4.378 MHz at tt | 3.795 | 3.172 | 4.559 | ac |
+| Q | 0.85 to 1.15 | 0.948 | 0.937 | 0.967 | ac |
+| passband gain | 9.5 to 10.5 kOhm at tt | 9.93 | 10.78 | 9.14 | ac |
+| wake-up, larger of 1 uA and 50 uA | 2 us (stretch 1 us) | 0.79 | 0.86 | 0.73 | wake |
+| READY after VOUT settled | at least 0 us | 0.236 | 0.164 | 0.296 | wake |
+| active supply current, 50 uA input | 1.2 mA at tt | 0.800 | 0.792 | 0.808 | wake |
+| output noise, 10 kHz to 10 MHz | 300 uVrms | 275 | 272 | 276 | noise |
+| of which the bias cell | | 52 | 49 | 57 | noise |
+| THD, 500 kHz, 0.5 Vpp | -45 dB | -56.1 | -52.1 | -60.5 | thd |
+| standby current | 3 uA at ff_hot | 0.46 | 0.29 | 0.95 | standby |
+
+## Getting started
+
+Two commands set up a fresh machine with the PDK under PDK_ROOT, ngspice, Icarus Verilog and `signoff`.
+The first runs the main job at typical (the response, wake-up and noise of the whole circuit), the second
+runs the tests of the measurement code:
+
+    python3 -m pip install -r requirements.txt && make typical
+    make test
+
+`make typical` leaves each bench's deck and log under build/signoff/, and each run's table in
+build/signoff/rumba_biquad.sim.BENCH/spec/table.md.
+
+## Sign-off
+
+The project needs `signoff`, the sign-off tool of this workplace, which judges what the project built against
+the specification's locked limits (signoff/rumba_biquad.limits.toml, included by signoff/rumba_biquad.toml).
+`signoff run signoff/rumba_biquad.toml` runs every bench at tt, ss_cold and ff_hot, the mismatch samples
+and the planted faults. Its last line is the verdict, and only SIGNOFF PASS is signed off. Until every part
+of the specification is built, the verdict is SIGNOFF OPEN at best, and every open item stands in
+signoff/pending with its reason. CI (.ci/run) builds the sequencer model, runs the tests, runs `signoff run`
+on each configuration in signoff/ and prints signoff/pending.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| cells/ | the SPICE subcircuits, one block a file |
+| rtl/ | the sequencer and its d_cosim top |
+| benches/ | ngspice testbenches and their shared fixtures |
+| rumba/ | measurement code used by the benches' post scripts |
+| sizing/ | gm/ID tables of sg13_hv_nmos and sg13_hv_pmos, and their generator |
+| signoff/ | the sign-off configuration, the locked limits and the open items |
+| tests/ | tests of the measurement code, their inputs, and the planted faults |
+| doc/ | design review and design failures |
