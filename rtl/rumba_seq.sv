@@ -49,28 +49,21 @@ module rumba_seq #(
   assign EN = wake_sync[1];
 
   // Bias and settle counts
+  logic last_count;
+  assign last_count = (state == STATE_BIAS) ? (count == CountWidth'(N_BIAS - 1))
+                                            : (count == CountWidth'(N_SETTLE - 1));
+
   always_ff @(posedge gated_clock or posedge PD) begin
     if (PD) begin
       state <= STATE_BIAS;
       count <= '0;
-    end else if (EN) begin
-      case (state)
-        STATE_BIAS:
-          if (count == CountWidth'(N_BIAS - 1)) begin
-            state <= STATE_SETTLE;
-            count <= '0;
-          end else begin
-            count <= count + 1'b1;
-          end
-        STATE_SETTLE:
-          if (count == CountWidth'(N_SETTLE - 1)) begin
-            state <= STATE_READY;
-            count <= '0;
-          end else begin
-            count <= count + 1'b1;
-          end
-        default: ;
-      endcase
+    end else if (EN && state != STATE_READY) begin
+      if (last_count) begin
+        state <= state_t'((state == STATE_BIAS) ? STATE_SETTLE : STATE_READY);
+        count <= '0;
+      end else begin
+        count <= count + 1'b1;
+      end
     end
   end
 
