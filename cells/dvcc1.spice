@@ -9,16 +9,16 @@ XM3 D D VSS VSS sg13_hv_nmos w=5u l=0.45u as=1.7p ad=1.7p ps=10.68u pd=10.68u ; 
 XM4 G D VSS VSS sg13_hv_nmos w=5u l=0.45u as=1.7p ad=1.7p ps=10.68u pd=10.68u ; matched to XM3
 
 * compensation, the zero cancels the X-node pole
-XRz G cz VSS rppd w=2e-6 l=20e-6
-XCc cz VSS cap_cmim w=16e-6 l=16e-6
+XRz G cz VSS rppd w=2e-6 l=20e-6 ; 2.6 kOhm, zero near 160 MHz
+XCc cz VSS cap_cmim w=16e-6 l=16e-6 ; 0.38 pF, loop crossover near 200 MHz at tt
 
-* The Z outputs copy the current into this capacitor as a lead that cancels the follower's lag at f0.
-* It is a MIM part so that it tracks Cc over the corners; the X node totals about 95 fF with it.
-XCx X VSS cap_cmim w=5.2e-6 l=5.2e-6
+* The Z outputs copy the current into this capacitor, a lead that cancels the follower's lag at f0.
+* A MIM part tracks Cc over the corners. With it the X node holds about 95 fF.
+XCx X VSS cap_cmim w=5.2e-6 l=5.2e-6 ; 41 fF
 
 * X stage
-XMx xn G VSS VSS sg13_hv_nmos w=3.6u l=0.6u as=1.224p ad=1.224p ps=7.88u pd=7.88u ; 30 uA quiescent, 10 to 95 uA, gm/ID 6.5, small gate for a far G-node pole, L 0.6 for flicker
-XMxc X NC xn VSS sg13_hv_nmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; 2x NC density at 95 uA keeps XMx saturated
+XMx xn G VSS VSS sg13_hv_nmos w=3.6u l=0.6u as=1.224p ad=1.224p ps=7.88u pd=7.88u ; 30 uA quiescent, 10 to 95 uA, gm/ID 5 at mid-scale, small gate for a far G-node pole, L 0.6 for flicker
+XMxc X NC xn VSS sg13_hv_nmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; 8 NC units, XMx stays saturated to 80 uA at ss_cold
 XMpx xp PB VDD VDD sg13_hv_pmos w=48u l=2u ng=3 as=11.52p ad=11.52p ps=65.44u pd=65.44u ; 3 PB units, 30 uA, covers 20 uA of sourcing
 XMpxc X PC xp VDD sg13_hv_pmos w=48u l=0.5u ng=3 as=11.52p ad=11.52p ps=65.44u pd=65.44u ; 3 PC units
 

@@ -9,16 +9,16 @@ XM3 D D VDD VDD sg13_hv_pmos w=8u l=0.45u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.
 XM4 G D VDD VDD sg13_hv_pmos w=8u l=0.45u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; matched to XM3
 
 * compensation, the zero cancels the X-node pole
-XRz G cz VSS rppd w=2e-6 l=13e-6
-XCc VDD cz cap_cmim w=21e-6 l=21e-6
+XRz G cz VSS rppd w=2e-6 l=13e-6 ; 1.7 kOhm, zero near 140 MHz
+XCc VDD cz cap_cmim w=21e-6 l=21e-6 ; 0.66 pF, loop crossover near 200 MHz at tt
 
-* The Z output copies the current into this capacitor as a lead that cancels the follower's lag at f0.
-* It is a MIM part so that it tracks Cc over the corners; the X node totals about 100 fF with it.
-XCx X VSS cap_cmim w=6.5e-6 l=6.5e-6
+* The Z output copies the current into this capacitor, a lead that cancels the follower's lag at f0.
+* A MIM part tracks Cc over the corners. With it the X node holds about 100 fF.
+XCx X VSS cap_cmim w=6.5e-6 l=6.5e-6 ; 63 fF
 
 * X stage
 XMx xp G VDD VDD sg13_hv_pmos w=15u l=0.45u ng=2 as=5.1p ad=2.85p ps=31.36u pd=15.76u ; 30 uA quiescent, 15 to 100 uA, gm/ID 5.8 at mid-scale, small gate for a far G-node pole
-XMxc X PC xp VDD sg13_hv_pmos w=48u l=0.5u ng=4 as=12.72p ad=9.12p ps=74.12u pd=49.52u ; 3 PC units, keeps XMx saturated to 100 uA
+XMxc X PC xp VDD sg13_hv_pmos w=48u l=0.5u ng=4 as=12.72p ad=9.12p ps=74.12u pd=49.52u ; 3 PC units, XMx stays saturated to 80 uA at ss_cold
 XMnx xn NB VSS VSS sg13_hv_nmos w=15u l=2u ng=3 as=3.6p ad=3.6p ps=21.44u pd=21.44u ; 3 NB units, 30 uA
 XMnxc X NC xn VSS sg13_hv_nmos w=15u l=0.5u ng=3 as=3.6p ad=3.6p ps=21.44u pd=21.44u ; 3 NC units
 
