@@ -35,7 +35,29 @@ the schematic, in `signoff sim` runs at the corner named.
 - **Voltage injection alone overstated the DVCC phase margins.** It read 74 deg for both loops, but at
   200 MHz the XS gate is not a high impedance next to the X node. Middlebrook's double injection (voltage
   and current) reads 34.5 deg for DVCC1 and 47.0 deg for DVCC2 in the whole circuit at tt, so the loop
-  benches now use it. The redesign of the compensation is recorded below.
+  benches now use it.
+- **The DVCC loops missed 60 deg of phase margin (34.5 and 47.0 deg at tt).** Three causes were found. The
+  40u/0.5u input pair put 54 fF on XS, which cost about 24 deg. Four 20u/0.8u gates on G made a pole with
+  the zero resistor. VMID has about 1.1 kOhm of impedance from 10 to 150 MHz, and through R2, the Z outputs
+  and C2 it closes a positive path from X1 back to node B, DVCC1's own Y, which costs DVCC1 11 to 18 deg
+  against an ideal VMID. Three attempts were made, each run at the three corners:
+  1. A small pair with a 10u/0.45u X device gave 59.5 deg at tt. It was dropped because the X copies'
+     flicker noise grows as 1/L².
+  2. An 8u/1u X device at low gm/ID, a 30 uA source and a 60 fF lead capacitor on X gave 61.9, 58.8 and
+     62.1 deg, but zphase spread from -1.22 to +0.53 deg, because a larger lead widens the spread.
+  3. A 3.6u/0.6u X device, an 8u/0.45u pair, a 41 fF MIM lead capacitor on X (about 95 fF on X in all),
+     0.38 pF and 2.6 kOhm at G in DVCC1, and the same approach in DVCC2, give 64.4, 62.2 and 64.0 deg for
+     DVCC1 and 71.6, 70.2 and 73.4 deg for DVCC2 at tt, ss_cold and ff_hot, with zphase within
+     -0.89 to +0.43 deg (dvcc1_loop and dvcc2_loop).
+  The lead capacitor is a MIM part so that it tracks Cc over the corners. It is not compensation on X: the
+  dominant pole stays at G, and the X node stays under 0.15 pF.
+- **THD at ss_cold fell to -46.1 dB with the small X device (limit -45 dB).** DVCC1's X device is near the
+  edge of saturation at full scale (VDS 0.352 V against 0.314 V at 78 uA). The old 20u/0.8u device gives
+  -52.9 dB but costs about 10 deg of margin, and a double-width cascode gives -48.4 dB but moves ZN to
+  -0.98 deg at ff_hot. The small device stays, so DVCC1 misses the plan's -52 dB share of THD while the
+  specification's row is met.
+- **A Z- output put 10 uA into node B.** The X-stage source went to three units while the Z- sink kept four.
+  The sink now has as many units as the source.
 
 ## Mid-rail and hold
 
