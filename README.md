@@ -14,27 +14,30 @@ filter, and VOUT is read against VMID. Each DVCC forces its X terminal to follow
 current to its Z outputs.
 
 ```
-                 +------------------- Z1+ ----------------------+
-                 |                                              |
- IIN --[hold]--> A ---------> Y                      Y <------- B <----- Z- (DVCC1)
-                 |         DVCC2  X --R1-- VMID    DVCC1  X --R2-- VMID
-                C1            Z- ------------------> B      Z2+ ------> VOUT --R3-- VMID
-                 |                                   |                   |
-                VMID                                C2                 0.2 pF ADC
-                                                     |
-                                                    VMID
+                 +----------------- DVCC1 Z1+ ----------------------+
+                 v                                                  |
+ IIN --[hold]--> A ----> Y  DVCC2  X --R1-- VMID                    |
+                 |          Z- ----------+                          |
+                 C1                      v                          |
+                 |                       B ----> Y  DVCC1  X --R2-- VMID
+                VMID                     |          Z- --> B
+                                         C2         Z2+ --> VOUT --R3-- VMID
+                                         |                   |
+                                        VMID            0.2 pF ADC
 
  IBIAS --> [bias] --NB, NC, PB, PC (RC filtered)--> DVCC1, DVCC2
-                  --IMID--> [midrail] --> VMID  (rhigh divider tap, two-stage buffer)
- CLK, PD --> [rumba_seq] --EN, PRE--> [lshift] --> bias, midrail, hold, DVCCs;  READY
+                  --IMID--> [midrail] --> VMID   (rhigh divider tap, two-stage buffer)
+ CLK, PD --> [rumba_seq] --EN, PRE--> [lshift] --> bias, midrail, hold, DVCCs
+                         --READY
 ```
 
 With C1 = C2 = 4 pF and R1 = R2 = R3 = 10 kOhm,
 
     vOUT/I = -R3·G1·G2 / (s²·C1·C2 + s·C1·G2 + G1·G2),   f0 = 1/(2π·sqrt(R1·R2·C1·C2)),   Q = sqrt(R2·C2/(R1·C1))
 
-The Z outputs also copy the current into the X node's own capacitance, a lead of R·Cx, so each DVCC keeps
-its compensation off X and sets its follower's lag to cancel that lead at f0. Node capacitances pull f0 about
+The Z outputs also copy the current into the X node's own capacitance, a lead of R·Cx. Each DVCC therefore
+keeps its dominant pole at the X device's gate, holds X under 0.15 pF (a small MIM capacitor on X sets the
+lead), and sets its follower's lag to cancel that lead at f0. Node capacitances pull f0 about
 5% below 3.98 MHz at typical.
 
 In power-down (PD high) every bias line sits at its off rail, IBIAS is pulled to VDD, the hold switches tie
@@ -73,21 +76,36 @@ because VOUT has the 10 kOhm output impedance of R3.
 
 ## Results
 
-Figures from the schematic (first-cut transistors with estimated wire loads, no layout yet), each from
-`signoff sim signoff/rumba_biquad.toml BENCH --corner CORNER` at the commit that carries this table.
+Figures from the schematic (first-cut transistors with estimated wire loads, no layout yet), all from one
+`signoff run signoff/rumba_biquad.toml` by .ci/run on commit 780d6c1. Its verdict was
+SIGNOFF OPEN: every row below is met, and what is still open is listed in signoff/pending.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| f0 | 3.582 to 4.378 MHz at tt | 3.795 | 3.172 | 4.559 | ac |
-| Q | 0.85 to 1.15 | 0.948 | 0.937 | 0.967 | ac |
-| passband gain | 9.5 to 10.5 kOhm at tt | 9.93 | 10.78 | 9.14 | ac |
-| wake-up, larger of 1 uA and 50 uA | 2 us (stretch 1 us) | 0.79 | 0.86 | 0.73 | wake |
-| READY after VOUT settled | at least 0 us | 0.236 | 0.164 | 0.296 | wake |
-| active supply current, 50 uA input | 1.2 mA at tt | 0.800 | 0.792 | 0.808 | wake |
-| output noise, 10 kHz to 10 MHz | 300 uVrms | 275 | 272 | 276 | noise |
-| of which the bias cell | | 52 | 49 | 57 | noise |
-| THD, 500 kHz, 0.5 Vpp | -45 dB | -56.1 | -52.1 | -60.5 | thd |
-| standby current | 3 uA at ff_hot | 0.46 | 0.29 | 0.95 | standby |
+| f0 | 3.582 to 4.378 MHz at tt | 3.782 | 3.167 | 4.555 | ac |
+| Q | 0.85 to 1.15 | 0.952 | 0.935 | 0.978 | ac |
+| Q, 30 mismatch samples | 0.85 to 1.15 | 0.904 to 0.998 | | | ac |
+| passband gain | 9.5 to 10.5 kOhm at tt | 9.89 | | | ac |
+| settled DC gain after wake-up | 8.5 to 11.5 kOhm | 9.88 | 10.70 | 9.10 | wake |
+| wake-up, larger of 1 uA and 50 uA | 2 us (stretch 1 us) | 0.79 | 0.87 | 0.73 | wake |
+| READY after VOUT settled | at least 0 us | 0.231 | 0.160 | 0.297 | wake |
+| READY after VOUT settled, first wake after supply-up | at least 0 us | | 0.168 | | powerup |
+| active supply current, 50 uA input | 1.2 mA at tt | 0.750 | 0.743 | 0.758 | wake |
+| standby current | 3 uA at ff_hot | | | 0.947 | standby |
+| output noise, 10 kHz to 10 MHz | 300 uVrms | 263 | 260 | 264 | noise |
+| of which the bias cell | | 47 | 44 | 52 | noise |
+| THD, 500 kHz, 0.5 Vpp | -45 dB | -49.7 | -46.1 | -52.7 | thd |
+| output offset, 30 mismatch samples | +-30 mV (stretch) | -7.4 to 16.7 | | | offset |
+| mid-rail loop phase margin | 60 deg | 95.6 | 100.1 | 89.8 | midrail_loop |
+| DVCC1 loop phase margin | 60 deg | 64.4 | 62.2 | 64.0 | dvcc1_loop |
+| DVCC2 loop phase margin | 60 deg | 71.6 | 70.2 | 73.4 | dvcc2_loop |
+| DVCC1 phase of i_Z/v_Y at f0, worst Z | +-1 deg (our own, stretch) | -0.34 | +0.43 | -0.89 | dvcc1_loop |
+| DVCC2 phase of i_Z/v_Y at f0 | +-1 deg (our own, stretch) | -0.02 | +0.37 | -0.58 | dvcc2_loop |
+| bias start-up | 0.5 us | 0.152 | 0.142 | 0.149 | startup |
+| level-shifter delay | 10 ns (our own) | 1.60 | 2.19 | 1.56 | lshift |
+
+The loop margins are read by Middlebrook's double injection at the break, in the whole circuit. The model's
+f0 and the sequencer's bench, reset test and flow are not built yet.
 
 ## Getting started
 
