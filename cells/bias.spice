@@ -30,21 +30,21 @@ XMm xm NB VSS VSS sg13_hv_nmos w=5u l=2u as=1.7p ad=1.7p ps=10.68u pd=10.68u ; N
 XMmc IMID NC xm VSS sg13_hv_nmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u ; NC unit
 
 * NB filter, 110 kHz with the DVCC gates
-XRnb nref NB VSS rhigh w=0.5e-6 l=300e-6
-XCnb NB VSS cap_cmim w=25.8e-6 l=25.8e-6
+XRnb nref NB VSS rhigh w=0.5e-6 l=300e-6 ; 600 squares, about 0.8 MOhm
+XCnb NB VSS cap_cmim w=25.8e-6 l=25.8e-6 ; 1 pF, with the NB gates a pole near 110 kHz at tt
 XMbn nref PRE NB VSS sg13_hv_nmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; bypass while PRE is high
 XMbnd NB PREB NB VSS sg13_hv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; half-size dummy
 XMbnr nref PREB nref VSS sg13_hv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; half-size dummy
 
 * PB filter, 95 kHz, the DVCC gates (2.9 pF) are its capacitor
-XRpb pb0 PB VSS rhigh w=0.5e-6 l=200e-6
+XRpb pb0 PB VSS rhigh w=0.5e-6 l=200e-6 ; 400 squares, about 0.55 MOhm, against the PB gates of both DVCCs
 XMbp pb0 PREB PB VDD sg13_hv_pmos w=1.5u l=0.5u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; bypass while PRE is high
 XMbpd PB PRE PB VDD sg13_hv_pmos w=0.75u l=0.5u as=0.255p ad=0.255p ps=2.18u pd=2.18u ; half-size dummy
 XMbpr pb0 PRE pb0 VDD sg13_hv_pmos w=0.75u l=0.5u as=0.255p ad=0.255p ps=2.18u pd=2.18u ; half-size dummy
 
 * start-up window, 55 ns after EN at tt
-XRt EN tw VSS rppd w=0.5e-6 l=97e-6
-XCt tw VSS cap_cmim w=34e-6 l=34e-6
+XRt EN tw VSS rppd w=0.5e-6 l=97e-6 ; about 50 kOhm, sets the kick window
+XCt tw VSS cap_cmim w=34e-6 l=34e-6 ; 1.7 pF, 55 ns window at tt with XRt
 XMtr tw ENB VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; resets the timer in power-down
 XMi1p twb tw VDD VDD sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; small inverter, no static current
 XMi1n twb tw VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; small inverter, no static current

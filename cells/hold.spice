@@ -5,9 +5,9 @@
 xholdan A PRE VMID VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; with xholdap empties 4 pF from 0.7 V to 0.1% in 30 ns at ss_cold
 xholdap A PREB VMID VDD sg13_hv_pmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; twice the NMOS width for an even on-resistance at mid-rail
 xholdbn B PRE VMID VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as on node A, 6 fF on node B when open
-xholdbp B PREB VMID VDD sg13_hv_pmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xholdbp B PREB VMID VDD sg13_hv_pmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; as on node A
 xholdon VOUT PRE VMID VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; shorts R3, same size as node A
-xholdop VOUT PREB VMID VDD sg13_hv_pmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xholdop VOUT PREB VMID VDD sg13_hv_pmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; as on node A
 
 * mid-rail to tap while off
 xtapn VMID ENB TAP VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum, in series with 1.6 MOhm of divider
