@@ -63,20 +63,24 @@ def thd(folder):
     return {"thd_db": thd_db(time, signal, THD_FREQUENCY, THD_PERIODS)}
 
 
+def pd_fall(time, pd):
+    """Time at which PD falls; it must fall exactly once in the record."""
+    high = pd > 0.5 * pd.max()
+    falls = np.flatnonzero(high[:-1] & ~high[1:])
+    if len(falls) != 1:
+        raise MeasureError(f"PD falls {len(falls)} times in the record, not once")
+    return time[falls[0] + 1]
+
+
 def wake(folder):
-    """Each input case has its own DUT; READY is shared, as both wake from the same PD edge."""
+    """Each input case has its own macro; both wake from the same PD edge and share READY."""
     figures, settled, finals = {}, {}, {}
-    pd_fall = None
     for name in WAKE_CASES:
         time, pd, output, ready, current = columns(folder / f"wake_{name}.txt", 5)
-        start = time[np.argmax(pd < 0.5 * pd.max())] if pd_fall is None else pd_fall
-        if pd_fall is None:
-            if not (pd[0] > 0.5 * pd.max() and np.any(pd < 0.5 * pd.max())):
-                raise MeasureError("PD does not fall in the record")
-            pd_fall = start
-        settled[name] = settling_time(time, output, pd_fall)
-        ready_rise = rising_edge(time, ready, 0.5 * ready.max(), after=pd_fall)
-        figures[f"ready_margin_{name}_us"] = (ready_rise - pd_fall - settled[name]) * 1e6
+        start = pd_fall(time, pd)
+        settled[name] = settling_time(time, output, start)
+        ready_rise = rising_edge(time, ready, 0.5 * ready.max(), after=start)
+        figures[f"ready_margin_{name}_us"] = (ready_rise - start - settled[name]) * 1e6
         figures[f"t_wake_{name}_us"] = settled[name] * 1e6
         finals[name] = output[-1]
         if name == "50u":
@@ -92,15 +96,11 @@ def wake(folder):
 def powerup(folder):
     """Wake after a supply ramp: VOUT must settle before READY, with VMID already at mid-rail."""
     time, pd, output, ready, vmid, vdd = columns(folder / "powerup.txt", 6)
-    high = pd > 0.5 * pd.max()
-    falls = np.flatnonzero(high[:-1] & ~high[1:])
-    if len(falls) != 1:
-        raise MeasureError(f"PD falls {len(falls)} times in the record, not once")
-    pd_fall = time[falls[0] + 1]
-    settled = settling_time(time, output, pd_fall)
-    ready_rise = rising_edge(time, ready, 0.5 * ready.max(), after=pd_fall)
+    start = pd_fall(time, pd)
+    settled = settling_time(time, output, start)
+    ready_rise = rising_edge(time, ready, 0.5 * ready.max(), after=start)
     at_ready = np.searchsorted(time, ready_rise)
-    return {"t_wake_us": settled * 1e6, "ready_margin_us": (ready_rise - pd_fall - settled) * 1e6,
+    return {"t_wake_us": settled * 1e6, "ready_margin_us": (ready_rise - start - settled) * 1e6,
             "vmid_error_mv": (vmid[at_ready] - vdd[-1] / 2) * 1e3}
 
 
