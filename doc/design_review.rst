@@ -79,14 +79,16 @@ changed the plan before the first cut, unless its row says otherwise.
      - blocks wake at power-up
      - PD must be high while the supplies rise and stay high for the tap's settling time at ss_cold. The
        datasheet states that minimum.
-     - powerup bench (supply ramp, then wake) at ss_cold
+     - powerup bench (supply ramp, then wake) at ss_cold, row powerup_ready_margin. With PD held for only
+       1 us the same run reads a margin of -1.53 us and VMID 356 mV low (one run by hand, outside CI).
    * - S2
      - Wake measured only at 50 uA hides a slow tail at 1 uA: a gate-line error left when the filter bypass
        opens settles to the 0.1 mV band only 2.2 us after PD falls.
      - risks wake
      - wake.t_wake_us is the larger of the 1 uA and 50 uA cases, each with its own 1% band, and
        ready_margin_us the smaller.
-     - wake bench; the post script's tests in both orders
+     - wake bench, which caught a real 1 uA tail in the first cut (a tap kick at wake, see the failure
+       notes); the post script's tests in both orders
    * - S3
      - With one configuration of kind models, a drawn DVCC that breaks a spacing rule but extracts and
        simulates correctly would be released.
