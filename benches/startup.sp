@@ -1,11 +1,10 @@
 * Bias tree start-up with both DVCCs as its loads
 
 * supplies and IBIAS reference on its own supply
+.include fixtures.inc
 Vdd vdd 0 {vdd}
 Vref vref 0 {vdd}
-Iref pref 0 10u
-XMr1 pref pref vref vref sg13_hv_pmos w=16u l=2u as=5.44p ad=5.44p ps=32.68u pd=32.68u
-XMr2 ibias pref vref vref sg13_hv_pmos w=16u l=2u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+Xmirror ibias vref vref 0 bench_bias_mirror
 Vmid mid0 0 {vdd/2}
 Rmid mid0 mid 10
 

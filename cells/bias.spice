@@ -31,7 +31,7 @@ XMmc IMID NC xm VSS sg13_hv_nmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
 * NB filter, 110 kHz with the DVCC gates
 XRnb nref NB VSS rhigh w=0.5e-6 l=300e-6 ; 600 squares, about 0.8 MOhm
-XCnb NB VSS cap_cmim w=25.8e-6 l=25.8e-6 ; 1 pF, with the NB gates a pole near 110 kHz at tt
+XCnb NB VSS cap_cmim w=25.8e-6 l=25.8e-6 ; 1 pF beside the NB gates, pole well under 0.5 MHz
 XMbn nref PRE NB VSS sg13_hv_nmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; bypass while PRE is high
 XMbnd NB PREB NB VSS sg13_hv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; half-size dummy
 XMbnr nref PREB nref VSS sg13_hv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; half-size dummy

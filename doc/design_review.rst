@@ -19,8 +19,9 @@ changed the plan before the first cut, unless its row says otherwise.
      - The Z outputs copy the whole X current, including the current into a Miller capacitor on X and the
        X node's own capacitance. With 0.59 pF on X, Q reads 0.83 to 0.86 and f0 3.5 MHz at every corner.
      - blocks q, f0
-     - Compensation at the X device's gate, never on X. The X node is kept under 0.15 pF and the follower's
-       lag is set to cancel the lead of R·Cx at f0.
+     - Compensation at the X device's gate, never on X. The X node is kept under 0.15 pF (about 95 fF,
+       of which a small MIM capacitor sets the lead) and the follower's lag is set to cancel the lead of
+       R·Cx at f0.
      - dvcc1_loop and dvcc2_loop print the phase of i_Z/v_Y at f0 for each Z output (row zphase, stretch);
        ac.q at every corner
    * - R2
