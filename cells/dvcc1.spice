@@ -10,7 +10,7 @@ XM4 G D VSS VSS sg13_hv_nmos w=5u l=0.45u as=1.7p ad=1.7p ps=10.68u pd=10.68u ; 
 
 * compensation, the zero cancels the X-node pole
 XRz G cz VSS rppd w=2e-6 l=20e-6 ; 2.6 kOhm, zero near 160 MHz
-XCc cz VSS cap_cmim w=16e-6 l=16e-6 ; 0.38 pF, loop crossover near 200 MHz at tt
+XCc cz VSS cap_cmim w=20e-6 l=20e-6 ; 0.6 pF, keeps 65 deg with the zero near 100 MHz
 
 * The Z outputs copy the current into this capacitor, a lead that cancels the follower's lag at f0.
 * A MIM part tracks Cc over the corners. With it the X node holds about 95 fF.
@@ -35,12 +35,18 @@ XMpz2c ZP2 PC z2p VDD sg13_hv_pmos w=48u l=0.5u ng=3 as=11.52p ad=11.52p ps=65.4
 * Z- output through the flip mirror
 XMzf zfn G VSS VSS sg13_hv_nmos w=3.6u l=0.6u as=1.224p ad=1.224p ps=7.88u pd=7.88u ; copy of XMx
 XMzfc F NC zfn VSS sg13_hv_nmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; copy of XMxc
-XMfd fd F VDD VDD sg13_hv_pmos w=11u l=0.45u ng=2 as=3.74p ad=2.09p ps=23.36u pd=11.76u ; 30 to 95 uA, gm/ID 4 to 6, short for a fast flip node
+XMfd fd F VDD VDD sg13_hv_pmos w=16u l=0.6u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; 30 to 95 uA, twice the area for the Z- copy error, the flip pole still near 300 MHz
 XMfdc F PC fd VDD sg13_hv_pmos w=48u l=0.5u ng=3 as=11.52p ad=11.52p ps=65.44u pd=65.44u ; wide-swing diode, matches the drain of XMfo
-XMfo fo F VDD VDD sg13_hv_pmos w=11u l=0.45u ng=2 as=3.74p ad=2.09p ps=23.36u pd=11.76u ; matched to XMfd
+XMfo fo F VDD VDD sg13_hv_pmos w=16u l=0.6u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; matched to XMfd
 XMfoc ZN PC fo VDD sg13_hv_pmos w=48u l=0.5u ng=3 as=11.52p ad=11.52p ps=65.44u pd=65.44u ; matched to XMfdc
 XMns nsn NB VSS VSS sg13_hv_nmos w=15u l=2u ng=3 as=3.6p ad=3.6p ps=21.44u pd=21.44u ; 3 NB units, cancels the 30 uA quiescent current
 XMnsc ZN NC nsn VSS sg13_hv_nmos w=15u l=0.5u ng=3 as=3.6p ad=3.6p ps=21.44u pd=21.44u ; 3 NC units
+
+* estimated wire loads, until the cell is drawn
+Cest_g G VSS 10f
+Cest_d D VSS 10f
+Cest_xs XS VSS 5f
+Cest_f F VSS 5f
 
 * power-down
 XMoff1 G ENB VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; holds the X stage and its copies off
