@@ -13,28 +13,28 @@ XRz G cz VSS rppd w=2e-6 l=20e-6 ; 2.6 kOhm, zero near 160 MHz
 XCc cz VSS cap_cmim w=20e-6 l=20e-6 ; 0.6 pF, keeps 65 deg with the zero near 100 MHz
 
 * The Z outputs copy the current into this capacitor, a lead that cancels the follower's lag at f0.
-* A MIM part tracks Cc over the corners. With it the X node holds about 95 fF.
+* A MIM part tracks Cc over the corners. With it the X node holds about 117 fF.
 XCx X VSS cap_cmim w=5.2e-6 l=5.2e-6 ; 41 fF
 
 * X stage
 XMx xn G VSS VSS sg13_hv_nmos w=3.6u l=0.6u as=1.224p ad=1.224p ps=7.88u pd=7.88u ; 30 uA quiescent, 10 to 95 uA, gm/ID 5 at mid-scale, small gate for a far G-node pole, L 0.6 for flicker
-XMxc X NC xn VSS sg13_hv_nmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; 8 NC units, XMx stays saturated to 80 uA at ss_cold
+XMxc X NC xn VSS sg13_hv_nmos w=80u l=0.5u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u ; 16 NC units, twice the width for the drain headroom of XMx at full scale
 XMpx xp PB VDD VDD sg13_hv_pmos w=48u l=2u ng=3 as=11.52p ad=11.52p ps=65.44u pd=65.44u ; 3 PB units, 30 uA, covers 20 uA of sourcing
 XMpxc X PC xp VDD sg13_hv_pmos w=48u l=0.5u ng=3 as=11.52p ad=11.52p ps=65.44u pd=65.44u ; 3 PC units
 
 * Z+ outputs, exact copies of the X stage
 XMz1 z1n G VSS VSS sg13_hv_nmos w=3.6u l=0.6u as=1.224p ad=1.224p ps=7.88u pd=7.88u ; copy of XMx
-XMz1c ZP1 NC z1n VSS sg13_hv_nmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; copy of XMxc
+XMz1c ZP1 NC z1n VSS sg13_hv_nmos w=80u l=0.5u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u ; copy of XMxc
 XMpz1 z1p PB VDD VDD sg13_hv_pmos w=48u l=2u ng=3 as=11.52p ad=11.52p ps=65.44u pd=65.44u ; copy of XMpx
 XMpz1c ZP1 PC z1p VDD sg13_hv_pmos w=48u l=0.5u ng=3 as=11.52p ad=11.52p ps=65.44u pd=65.44u ; copy of XMpxc
 XMz2 z2n G VSS VSS sg13_hv_nmos w=3.6u l=0.6u as=1.224p ad=1.224p ps=7.88u pd=7.88u ; copy of XMx
-XMz2c ZP2 NC z2n VSS sg13_hv_nmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; copy of XMxc
+XMz2c ZP2 NC z2n VSS sg13_hv_nmos w=80u l=0.5u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u ; copy of XMxc
 XMpz2 z2p PB VDD VDD sg13_hv_pmos w=48u l=2u ng=3 as=11.52p ad=11.52p ps=65.44u pd=65.44u ; copy of XMpx
 XMpz2c ZP2 PC z2p VDD sg13_hv_pmos w=48u l=0.5u ng=3 as=11.52p ad=11.52p ps=65.44u pd=65.44u ; copy of XMpxc
 
 * Z- output through the flip mirror
 XMzf zfn G VSS VSS sg13_hv_nmos w=3.6u l=0.6u as=1.224p ad=1.224p ps=7.88u pd=7.88u ; copy of XMx
-XMzfc F NC zfn VSS sg13_hv_nmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; copy of XMxc
+XMzfc F NC zfn VSS sg13_hv_nmos w=80u l=0.5u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u ; copy of XMxc
 XMfd fd F VDD VDD sg13_hv_pmos w=16u l=0.6u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; 30 to 95 uA, twice the area for the Z- copy error, the flip pole still near 300 MHz
 XMfdc F PC fd VDD sg13_hv_pmos w=48u l=0.5u ng=3 as=11.52p ad=11.52p ps=65.44u pd=65.44u ; wide-swing diode, matches the drain of XMfo
 XMfo fo F VDD VDD sg13_hv_pmos w=16u l=0.6u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; matched to XMfd
