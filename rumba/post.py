@@ -40,22 +40,47 @@ def ac(folder):
     return {"f0_mhz": f0 / 1e6, "q": q, "fp_mhz": fp / 1e6, "gain_kohm": gain / 1e3}
 
 
+def device_noise(entries):
+    """Each device's output noise once, from the (name, value) pairs of ngspice's noise summary.
+
+    ngspice lists a device's total and then its parts, named as the total followed by "_" or a space
+    (xm1.nsg13_hv_nmos_idid, xr1.nr1_body thermal noise). A part is dropped where its device's total is
+    listed. Where no total is listed the parts stay, and their root sum square is the device's total.
+    """
+    names = {name for name, _ in entries}
+    devices = []
+    for name, value in entries:
+        cuts = [index for index, character in enumerate(name) if character in "_ " and index > 0]
+        if not any(name[:index] in names for index in cuts):
+            devices.append((name, value))
+    return devices
+
+
 def noise(folder):
     path = folder / "noise.txt"
     if not path.exists():
         raise MeasureError("noise.txt is missing")
-    totals = {}
-    for line in path.read_text().splitlines():
-        match = re.fullmatch(r"\s*onoise_total(\S*)\s*=\s*(\S+)\s*", line)
-        if match:
-            totals[match[1]] = float(match[2])
-    if "" not in totals:
+    total, entries = None, []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        match = re.fullmatch(r"\s*(\S.*?)\s*=\s*(\S+)\s*", line)
+        try:
+            value = float(match[2]) if match else None
+        except ValueError:
+            value = None
+        if value is None:
+            raise MeasureError(f"noise.txt line {number} is not a name and a number: {line.strip()!r}")
+        if match[1] == "onoise_total":
+            total = value
+        elif match[1].startswith("onoise_total_"):
+            entries.append((match[1][len("onoise_total_"):], value))
+    if total is None:
         raise MeasureError("noise.txt holds no onoise_total")
-    # One entry per device; the device's own parts carry a space in their names and are skipped above
-    bias = [value for name, value in totals.items() if ".xbias." in name]
+    bias = [value for name, value in device_noise(entries) if ".xbias." in name]
     if not bias:
         raise MeasureError("noise.txt names no device of the bias cell")
-    return {"vn_uvrms": totals[""] * 1e6, "vn_bias_uvrms": float(np.sqrt(np.sum(np.square(bias)))) * 1e6}
+    return {"vn_uvrms": total * 1e6, "vn_bias_uvrms": float(np.sqrt(np.sum(np.square(bias)))) * 1e6}
 
 
 def thd(folder):

@@ -65,6 +65,30 @@ def test_noise_sums_the_bias_cell_apart(tmp_path, capsys, monkeypatch):
     assert figures["vn_bias_uvrms"] == pytest.approx(50)
 
 
+def test_noise_counts_each_device_once(tmp_path, capsys, monkeypatch, request):
+    # Totals of 20, 40 and 40 uV in the bias cell; their MOS parts would add 32 uV more if counted
+    shutil.copy(request.path.parent / "cases" / "noise_device_parts.txt", tmp_path / "noise.txt")
+    code, figures, _ = run("noise", tmp_path, capsys, monkeypatch)
+    assert code == 0
+    assert figures["vn_uvrms"] == pytest.approx(100, rel=1e-9)
+    assert figures["vn_bias_uvrms"] == pytest.approx(60, rel=1e-9)
+
+
+def test_noise_keeps_the_parts_of_a_device_without_a_total(tmp_path, capsys, monkeypatch):
+    (tmp_path / "noise.txt").write_text(
+        "onoise_total = 1.0e-04\n"
+        "onoise_total_n.xdut.xcore.xbias.xma.nsg13_hv_nmos_flicker = 3.0e-05\n"
+        "onoise_total_n.xdut.xcore.xbias.xma.nsg13_hv_nmos_idid = 4.0e-05\n")
+    code, figures, _ = run("noise", tmp_path, capsys, monkeypatch)
+    assert code == 0 and figures["vn_bias_uvrms"] == pytest.approx(50, rel=1e-9)
+
+
+def test_noise_fails_on_a_line_it_cannot_read(tmp_path, capsys, monkeypatch):
+    (tmp_path / "noise.txt").write_text("onoise_total = 1.0e-04\nonoise_total_n.xdut.xcore.xbias.xma = oops\n")
+    code, figures, err = run("noise", tmp_path, capsys, monkeypatch)
+    assert code == 1 and not figures and "line 2" in err
+
+
 def wake_files(folder, settle_50u, settle_1u, ready_at):
     time = np.linspace(0, 5e-6, 50001)
     pd = np.where(time < 1e-6, 1.2, 0.0)
