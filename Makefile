@@ -11,6 +11,11 @@ cosim: build/rtl/rumba_seq.vvp
 test:
 	python3 -m pytest -q tests
 
+# LU.b and wide-metal spacing on the drawn DVCCs
+.PHONY: rules
+rules: gds
+	python3 layout/rules.py build/gds/dvcc1.gds build/gds/dvcc2.gds
+
 # Main job at typical: the response, wake-up and noise of the whole circuit
 typical: cosim
 	for bench in ac wake noise; do \
