@@ -81,7 +81,7 @@ changed the plan before the first cut, unless its row says otherwise.
      - PD must be high while the supplies rise and stay high for the tap's settling time at ss_cold. The
        datasheet states that minimum.
      - powerup bench (supply ramp, then wake) at ss_cold, row powerup_ready_margin. With PD held for only
-       1 us the same run reads a margin of -1.53 us and VMID 356 mV low (one run by hand, outside CI).
+       1 us the same run reads a margin of -1.53 us and VMID 356 mV low (one run outside CI).
    * - S2
      - Wake measured only at 50 uA hides a slow tail at 1 uA: a gate-line error left when the filter bypass
        opens settles to the 0.1 mV band only 2.2 us after PD falls.
@@ -96,3 +96,62 @@ changed the plan before the first cut, unless its row says otherwise.
      - blocks release of the layout
      - Each drawn DVCC gets its own configuration of kind analog, with DRC and LVS, beside the models one.
      - Not built yet: the layouts stand in the pending list.
+
+Drawing, model and crossings
+----------------------------
+
+Before the DVCCs were drawn, the plan for the second and third phases was read again against the first
+cut's netlists, benches and results, by hand calculation and without simulation. The cmim fact of L2 was
+checked in the kit's PCell code, and the spread of L5 against a 30-sample run of the first cut at ss_cold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 12 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - DVCC1's loop has 2.2 deg to spare at ss_cold, and drawing spends them at G and D rather than X. G
+       holds about 40 fF behind 2.6 kOhm, and 6 to 10 fF of G wiring plus 5 fF on D cost 1.6 to 2.4 deg at
+       the 200 MHz crossover. A Cx subtraction 3 fF off costs another degree.
+     - risks dvcc1_pm
+     - Estimated loads inside each DVCC (10 fF on G and D, 5 fF on XS and F) until it is drawn, and the
+       schematic closed at 65 deg at every corner (Cc 0.6 pF in DVCC1, 0.87 pF in DVCC2). The X array sits
+       beside XM3/XM4 with Rz and Cc at its end, so G stays short.
+     - dvcc1_loop and dvcc2_loop on the extracted cells at every corner (rows dvcc1_pm, dvcc2_pm), and the
+       follower row of each DVCC's own configuration; the extracted capacitance of G, D, X and XS is kept in
+       the failure notes
+   * - L2
+     - The kit's cmim has its MINUS plate on Metal5 and PLUS on TopMetal1. Wired on Metal1 to Metal3 alone,
+       Cx and Cc are open and LVS fails. Cc's wide Metal5 plate also brings in the 0.6 um wide-line space.
+     - blocks LVS
+     - Metal4, Metal5 and TopMetal1 at the MIM terminals only, and the via stack on X counted in the X-node
+       capacitance.
+     - LVS of dvcc1 and dvcc2 in their own configurations; the rule script's tests on a wide Metal5 plate
+   * - L3
+     - A model with G1 to G3, C1 and C2 at their nominal values reads 3.78 MHz where the transistors read
+       3.167 MHz at ss_cold (+19%) and 4.555 MHz at ff_hot. A signed f0 error also fails a lone maximum
+       whenever it is negative.
+     - blocks model_f0
+     - R1 to R3 and C1, C2 measured on kit devices at the same corner, the sensor and ADC loads from the
+       fixture, and the error printed as a magnitude.
+     - The model is not built yet and stands in the pending list.
+   * - L4
+     - The DVCC block benches run at mid-scale, so the crossings cannot show headroom. At ss, 3.0 V, 125 C
+       with slow passives, node A reaches 2.26 V on the wake overshoot, the Z1+ cascode keeps about 0.14 V
+       against a saturation voltage near 0.2 V, and DVCC2's X stage runs past 80 uA. THD was not on the
+       crossing list.
+     - risks thd, wake
+     - A full-scale DC point in each DVCC bench (i_X 95 uA, Z1+ at VMID + 0.75 V, the others at
+       VMID - 0.65 V) printing the current-gain error and r_Z, and thd at both 3.0 V, 125 C crossings.
+     - make crossings, with its results in the crossings report
+   * - L5
+     - Q goes as sqrt(β11·β21)/β13, so DVCC1's Z- chain counts one for one. XMzf against XMx gives about
+       1.7% and the flip mirror 0.7%, sigma_Q about 2.2%, and the worst of 30 samples at ss_cold is 0.895.
+       Smaller gates on G, the cheap way to loop margin, widen the spread.
+     - risks q_mismatch
+     - The flip mirror doubled in area (16u/0.6u), off G. Loop margin bought with Rz and Cc only.
+     - q_mismatch at every corner, 30 samples each; sigma_Q per corner in the failure notes

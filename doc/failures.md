@@ -1,7 +1,7 @@
 # Design failures
 
-Each entry is a failure met while building the first cut, with its cause and its fix. Figures are from
-the schematic, in `signoff sim` runs at the corner named.
+Each entry is a failure met while building the circuit, with its cause and its fix. Figures are from
+the schematic, in `signoff sim` runs at the corner named, unless an entry says otherwise.
 
 ## Sequencer and level shifter
 
@@ -53,11 +53,59 @@ the schematic, in `signoff sim` runs at the corner named.
   dominant pole stays at G, and the X node stays under 0.15 pF.
 - **THD at ss_cold fell to -46.1 dB with the small X device (limit -45 dB).** DVCC1's X device is near the
   edge of saturation at full scale (VDS 0.352 V against 0.314 V at 78 uA). The old 20u/0.8u device gives
-  -52.9 dB but costs about 10 deg of margin, and a double-width cascode gives -48.4 dB but moves ZN to
-  -0.98 deg at ff_hot. The small device stays, so DVCC1 misses the plan's -52 dB share of THD while the
-  specification's row is met.
+  -52.9 dB but costs about 10 deg of margin. The first cut kept the small device and the single-width
+  cascode. The section below gives the margin work that followed.
 - **A Z- output put 10 uA into node B.** The X-stage source went to three units while the Z- sink kept four.
   The sink now has as many units as the source.
+
+## Margins before drawing
+
+Each DVCC now carries estimated wire loads inside the cell (10 fF on G and D, 5 fF on XS and F), and the
+schematic was to be closed with 3 dB of THD margin (-48 dB) and 65 deg of loop margin at every corner. The
+attempts below were each run at tt, ss_cold and ff_hot, with figures in that order.
+
+- **DVCC1's loop fell to 61.5, 59.4 and 61.2 deg with the loads in place** (dvcc1_loop, Cc 0.38 pF, Rz
+  2.6 kOhm). The G wiring adds to the 40 fF behind Rz. Five attempts on Rz and Cc:
+  1. Rz 3.4 kOhm: 61.8, 55.2 and 65.1 deg. The zero moved down onto the crossover at ss_cold.
+  2. Cc 0.46 pF (18 um): 68.2, 64.7 and 67.9 deg, short of 65 at ss_cold.
+  3. Cc 0.46 pF and Rz 2.1 kOhm: 65.7, 65.4 and 63.8 deg, short at ff_hot.
+  4. Cc 0.6 pF (20 um) and Rz 2.1 kOhm: 72.0, 71.1 and 69.5 deg.
+  5. Cc 0.86 pF (24 um): 82.3, 74.2 and 84.5 deg, but zphase reached -2.5 deg at ff_hot, because the slower
+     loop lags the X-node lead.
+  Cc 0.6 pF with Rz kept at 2.6 kOhm gave 73.8, 68.8 and 74.0 deg and was kept.
+- **Q under mismatch had 0.045 to spare at ss_cold** (worst of 30 samples 0.895). The flip mirror of the Z-
+  chain was enlarged, off G, in two attempts:
+  1. XMfd/XMfo 16u/0.6u (twice the area): 73.2, 67.7 and 73.7 deg, sigma_Q 0.0225 and worst sample 0.901
+     at ss_cold. Kept.
+  2. 22u/0.9u in four fingers: 70.7, 64.3 and 72.3 deg, and zphase -2.31 deg at ff_hot, because the flip
+     pole moved down towards the loop's crossover. Dropped.
+- **THD at ss_cold read -46.15 dB after these changes, short of the -48 dB aim.** The X device runs out of
+  drain headroom at full scale. Two attempts at the cause:
+  1. The X device and its three copies at 5u/0.6u: -47.98 dB at ss_cold, and the loop fell to 67.0, 59.8
+     and 70.6 deg, since the larger gates sit on G. Dropped.
+  2. The four X-stage cascodes doubled to 80u/0.5u in eight fingers, which lowers their VGS and leaves the
+     X device more drain voltage: -51.70, -48.40 and -54.66 dB (thd), with 70.3, 66.0 and 70.1 deg and
+     about 117 fF on X (cx_ff 116.7, 123.2 and 110.2 fF). Kept. It costs DVCC1's Z phase at ff_hot, which
+     reads -1.67 to -0.92 deg there, outside our own +-1 deg aim (the stretch row dvcc1_zphase), while
+     q and f0 stay within their rows.
+- **DVCC2's follower loop read 57.9 deg at ss_cold with the cell alone** (dvcc2_alone, R1 and the top
+  level's 10 fF wire on X), against 67.8 deg in the whole circuit. The cell alone crosses over at 250 MHz
+  rather than 227 MHz. Three attempts:
+  1. Rz 2.1 kOhm: 54.2 deg at ss_cold.
+  2. Rz 1.3 kOhm: 58.0 deg at ss_cold and 59.4 deg at tt.
+  3. Cc 0.87 pF (24 um): 69.8 and 64.0 deg alone at tt and ss_cold, and 77.1, 74.1 and 79.8 deg in the
+     whole circuit (dvcc2_loop), with zphase from -0.93 to +0.16 deg. Kept.
+
+With all of these in place the schematic gives, with the estimated loads:
+
+| Corner | thd (dB) | noise (uVrms) | q | sigma_Q (30 samples) | worst q of 30 |
+|---|---|---|---|---|---|
+| tt | -51.63 | 265.4 | 0.956 | 0.0248 | 0.917 |
+| ss_cold | -48.34 | 262.2 | 0.937 | 0.0234 | 0.900 |
+| ff_hot | -54.54 | 267.3 | 0.987 | 0.0266 | 0.945 |
+
+These come from the thd, noise and ac benches on the schematic at commit 4fda2cc. The wake bench at ss_cold
+reads 0.865 us and a READY margin of 0.160 us.
 
 ## Mid-rail and hold
 
