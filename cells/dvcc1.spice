@@ -42,12 +42,6 @@ XMfoc ZN PC fo VDD sg13_hv_pmos w=48u l=0.5u ng=3 as=11.52p ad=11.52p ps=65.44u 
 XMns nsn NB VSS VSS sg13_hv_nmos w=15u l=2u ng=3 as=3.6p ad=3.6p ps=21.44u pd=21.44u ; 3 NB units, cancels the 30 uA quiescent current
 XMnsc ZN NC nsn VSS sg13_hv_nmos w=15u l=0.5u ng=3 as=3.6p ad=3.6p ps=21.44u pd=21.44u ; 3 NC units
 
-* estimated wire loads, until the cell is drawn
-Cest_g G VSS 10f
-Cest_d D VSS 10f
-Cest_xs XS VSS 5f
-Cest_f F VSS 5f
-
 * power-down
 XMoff1 G ENB VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; holds the X stage and its copies off
 XMoff2 F EN VDD VDD sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; parks the flip mirror at VDD
