@@ -11,6 +11,16 @@ cosim: build/rtl/rumba_seq.vvp
 test:
 	python3 -m pytest -q tests
 
+# Both DVCCs drawn from their schematics with the kit's PCells
+.PHONY: gds
+gds:
+	python3 layout/dvcc.py
+
+# Pictures of the drawn DVCCs for the docs, committed
+.PHONY: plots
+plots: gds
+	python3 layout/plot.py
+
 # LU.b and wide-metal spacing on the drawn DVCCs
 .PHONY: rules
 rules: gds
