@@ -34,8 +34,8 @@ def render(cell_name):
     box = top.dbbox()
 
     # Caption under the cell, as polygons so that it scales with the drawing
-    words = (f"{cell_name.upper()} as drawn by layout/dvcc.py (make gds), "
-             f"{box.width():.1f} x {box.height():.1f} um, before extraction")
+    words = (f"{cell_name.upper()}, {box.width():.1f} x {box.height():.1f} um, drawn by layout/dvcc.py and "
+             f"rendered by layout/plot.py (make plots), not extracted")
     text = db.TextGenerator.default_generator().text(words, layout.dbu, box.width() / 70)
     text.move(db.Point(int(box.left / layout.dbu), int((box.bottom - box.width() / 25) / layout.dbu)))
     top.shapes(layout.layer(*LAYERS[-1][1])).insert(text)
