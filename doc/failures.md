@@ -107,6 +107,34 @@ With all of these in place the schematic gives, with the estimated loads:
 These come from the thd, noise and ac benches on the schematic at commit 4fda2cc. The wake bench at ss_cold
 reads 0.865 us and a READY margin of 0.160 us.
 
+## Drawn DVCCs
+
+Both DVCCs are drawn by layout/dvcc.py and simulated as extracted (capacitance only) in every bench. The
+estimated loads came out of the cells. Summed over every capacitor on the net in the extracted netlist,
+ground and coupling together:
+
+| Net | DVCC1 (fF) | DVCC2 (fF) | estimate (fF) |
+|---|---|---|---|
+| G | 13.2 | 13.4 | 10 |
+| D | 8.2 | 10.6 | 10 |
+| X | 22.2 | 14.9 | |
+| XS | 1.8 | 1.4 | 5 |
+| F | 25.7 | 19.9 | 5 |
+
+- **F carries four to five times its estimate.** The flip-mirror node runs the full height between the PMOS
+  and NMOS cascode rows, and the cascodes' own drain and source strips couple to it (5.6 fF to zfn alone).
+  The flip pole moves down, and DVCC1's Z- phase at ff_hot reads -1.66 to -0.97 deg as extracted, against
+  -1.67 to -0.92 deg on the schematic, so the stretch row dvcc1_zphase stays missed at ff_hot by the same
+  amount. Shortening F means moving the flip cascodes next to the Z- chain, which is not done yet.
+- **The X-node capacitance needed no change to Cx.** X gained the via stack to Cx and its Metal2 riser, and
+  XS lost its 5 fF estimate. The loop benches read cx_ff of 116.2, 123.1 and 109.1 fF for DVCC1 and 100.6,
+  107.7 and 93.6 fF for DVCC2 at tt, ss_cold and ff_hot as extracted, against 116.7, 123.2 and 110.2 fF
+  and 103.1, 110.0 and 96.4 fF on the schematic with its estimates. Both are within 3 fF of the
+  schematic, so Cx keeps its drawn size.
+- **DVCC1's loop lost 1.5 deg at ss_cold in drawing**: 70.2, 64.5 and 70.4 deg as extracted against 70.3,
+  66.0 and 70.1 deg on the schematic (dvcc1_loop). G's 13.2 fF, 3 fF over its estimate, is the cause. The
+  row's 60 deg still holds with 4.5 deg to spare. DVCC2 reads 79.8, 77.0 and 82.4 deg as extracted.
+
 ## Mid-rail and hold
 
 - **The tap took 188 us to settle after supply-up.** In power-down the hold block ties VMID to the tap, and
