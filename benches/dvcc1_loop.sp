@@ -13,7 +13,9 @@ RY y0 y 100
 VDUT vdd vdut 0
 Xcell y x xs zp1 zp2 zn pb pc nb nc block_en block_enb vdut 0 dvcc1
 VXS xs x dc 0 ac 0
-XR2 x block_mid 0 rppd w=1u l=38.65u
+VIX x xr 0
+XR2 xr block_mid 0 rppd w=1u l=38.65u
+IXFS x 0 dc 0
 
 * Z outputs held at their node levels (node A, VOUT, node B)
 VZP1 zp1 za dc 0 ac 0
@@ -39,6 +41,7 @@ XR2COPY xo midcopy 0 rppd w=1u l=38.65u
 * quiescent current with Y at mid-rail
 op
 let ymid = v(block_mid0)
+set ymid = "$&ymid"
 let ysig = ymid - 0.25
 set ysig = "$&ysig"
 alter vy dc = $&ymid
@@ -82,5 +85,46 @@ alter vzn acmag = 1
 ac lin 1 1k 1k
 let rz = 1/mag(i(vzn))/1e6
 echo "rz_mohm = $&rz"
+alter vzn acmag = 0
+
+* Full-scale DC point of the wake overshoot: node A at VMID + 0.75 V, node B and VOUT at VMID - 0.65 V.
+* IXFS tops up R2's current to 65 uA into X whatever the corner's sheet resistance, so that the X stage
+* carries 95 uA with its 30 uA of quiescent current.
+let yfull = $ymid - 0.65
+let afull = $ymid + 0.75
+alter vy dc = $&yfull
+alter vza dc = $&afull
+alter vzo dc = $&yfull
+alter vzb dc = $&yfull
+op
+let itop = -i(vix) - 65u
+set itop = "$&itop"
+alter ixfs dc = $itop
+op
+
+* current gains at that point, signed so that the ideal is 0 for Z- too
+let ix = -i(vix) - $itop
+let zerr_zp1 = (-i(vzp1)/ix - 1)*100
+let zerr_zp2 = (-i(vzp2)/ix - 1)*100
+let zerr_zn = (i(vzn)/ix - 1)*100
+echo "zerr_zp1_pct = $&zerr_zp1"
+echo "zerr_zp2_pct = $&zerr_zp2"
+echo "zerr_zn_pct = $&zerr_zn"
+
+* Z output resistance at that point, at 1 kHz
+alter vzp1 acmag = 1
+ac lin 1 1k 1k
+let rz = 1/mag(i(vzp1))/1e6
+echo "rzfs_zp1_mohm = $&rz"
+alter vzp1 acmag = 0
+alter vzp2 acmag = 1
+ac lin 1 1k 1k
+let rz = 1/mag(i(vzp2))/1e6
+echo "rzfs_zp2_mohm = $&rz"
+alter vzp2 acmag = 0
+alter vzn acmag = 1
+ac lin 1 1k 1k
+let rz = 1/mag(i(vzn))/1e6
+echo "rzfs_zn_mohm = $&rz"
 .endc
 .end

@@ -13,7 +13,9 @@ RY y0 y 100
 VDUT vdd vdut 0
 Xcell y x xs zn pb pc nb nc block_en block_enb vdut 0 dvcc2
 VXS xs x dc 0 ac 0
-XR1 x block_mid 0 rppd w=1u l=38.65u
+VIX x xr 0
+XR1 xr block_mid 0 rppd w=1u l=38.65u
+IXFS x 0 dc 0
 
 * Z output held at the node B level
 VZN zn zb dc 0 ac 0
@@ -33,6 +35,7 @@ XR1COPY xo midcopy 0 rppd w=1u l=38.65u
 * quiescent current with Y at mid-rail
 op
 let ymid = v(block_mid0)
+set ymid = "$&ymid"
 let ysig = ymid + 0.25
 set ysig = "$&ysig"
 alter vy dc = $&ymid
@@ -62,5 +65,30 @@ alter vzn acmag = 1
 ac lin 1 1k 1k
 let rz = 1/mag(i(vzn))/1e6
 echo "rz_mohm = $&rz"
+alter vzn acmag = 0
+
+* Full-scale DC point of the wake overshoot: Y and X on node A at VMID + 0.75 V, Z- on node B at
+* VMID - 0.65 V. IXFS trims the current out of X to 65 uA whatever the corner's sheet resistance, so
+* that the X stage sources 95 uA against its 30 uA sink.
+let yfull = $ymid + 0.75
+let bfull = $ymid - 0.65
+alter vy dc = $&yfull
+alter vzb dc = $&bfull
+op
+let itop = 65u - i(vix)
+set itop = "$&itop"
+alter ixfs dc = $itop
+op
+
+* current gain at that point, signed so that the ideal is 0
+let ix = i(vix) + $itop
+let zerr_zn = (-i(vzn)/ix - 1)*100
+echo "zerr_zn_pct = $&zerr_zn"
+
+* Z output resistance at that point, at 1 kHz
+alter vzn acmag = 1
+ac lin 1 1k 1k
+let rz = 1/mag(i(vzn))/1e6
+echo "rzfs_zn_mohm = $&rz"
 .endc
 .end
