@@ -25,6 +25,12 @@ typical: cosim
 gmid:
 	python3 sizing/gmid.py
 
+# Block benches at the crossings of the specification's ranges, once and outside CI, into doc/crossings.md
+.PHONY: crossings
+crossings: cosim
+	python3 crossings/run.py
+	python3 crossings/report.py
+
 # Sequencer for d_cosim
 build/rtl/rumba_seq.vvp: rtl/rumba_seq_cosim.sv rtl/rumba_seq.sv build/rtl/kit_cells.v
 	iverilog -g2012 -s rumba_seq_cosim -o $@ $^ $(KIT_VERILOG)/sg13g2_udp.v
