@@ -21,9 +21,6 @@ BLOCKS = {
     "wake": "Whole circuit, wake-up",
     "thd": "Whole circuit, distortion",
 }
-SUBJECTS = {"dvcc1_loop": "DVCC1's", "dvcc2_loop": "DVCC2's", "midrail_loop": "the mid-rail buffer's",
-            "startup": "the bias cell's", "lshift": "the level shifter's", "standby": "the", "wake": "the",
-            "thd": "the"}
 
 # bench, figure, label, how to read a figure printed more than once
 FIGURES = [
@@ -52,7 +49,11 @@ FIGURES = [
     ("lshift", "ileak_na", "static supply current", None),
     ("standby", "ipd_ua", "supply current with PD high", None),
     ("wake", "t_wake_us", "wake-up, larger of 1 uA and 50 uA", None),
+    ("wake", "t_wake_1u_us", "wake-up at 1 uA", None),
+    ("wake", "t_wake_50u_us", "wake-up at 50 uA", None),
     ("wake", "ready_margin_us", "READY after VOUT settled, smaller of the two", None),
+    ("wake", "ready_margin_1u_us", "READY after VOUT settled at 1 uA", None),
+    ("wake", "ready_margin_50u_us", "READY after VOUT settled at 50 uA", None),
     ("wake", "gain_kohm", "settled DC transimpedance", None),
     ("wake", "idd_ma", "supply current, 50 uA input", None),
     ("thd", "thd_db", "THD, 500 kHz, 0.5 Vpp", None),
@@ -80,17 +81,22 @@ def load_config(path):
     return corners, rows
 
 
-def number(text):
-    return f"{text:.4g}" if abs(text) >= 1000 else f"{text:.3g}"
+def number(value):
+    if abs(value) >= 1000:
+        return f"{value:.0f}"
+    return f"{value:#.3g}".rstrip(".")
 
 
-def limit_text(row, unit):
+def limit_text(row, unit="", notes=True):
     if "min" in row and "max" in row:
-        text = f"{number(row['min'])} to {number(row['max'])} {unit}"
+        text = f"{row['min']:g} to {row['max']:g}"
     elif "min" in row:
-        text = f"at least {number(row['min'])} {unit}"
+        text = f"at least {row['min']:g}"
     else:
-        text = f"at most {number(row['max'])} {unit}"
+        text = f"at most {row['max']:g}"
+    text = f"{text} {unit}".rstrip()
+    if not notes:
+        return text
     notes = []
     if row.get("stretch"):
         notes.append("stretch")
@@ -121,7 +127,7 @@ def read_run(crossing, bench):
     folder = OUT / crossing
     record_path, log_path = folder / f"{bench}.json", folder / f"{bench}.log"
     if not record_path.exists() or not log_path.exists():
-        raise ReportError("it was not run")
+        raise ReportError("no record of it was found")
     record = json.loads(record_path.read_text())
     lines = log_path.read_text().splitlines()
     if record["exit_code"] is None:
@@ -144,6 +150,9 @@ def read_run(crossing, bench):
         for status in found:
             if not re.fullmatch(r"(met|missed) on the \w+", status):
                 raise ReportError(f"row {row} reads {status!r}")
+    missed = any(status.startswith("missed") for found in statuses.values() for status in found)
+    if record["exit_code"] != 0 and not missed:
+        raise ReportError(f"signoff exited with {record['exit_code']} although every row was met")
 
     values = folder / bench / "spec" / "values.csv"
     if not values.exists():
@@ -151,8 +160,7 @@ def read_run(crossing, bench):
     with open(values) as handle:
         netlist_kinds = {line["netlist"] for line in csv.DictReader(handle)}
     dvcc_netlists = sorted(path.name for path in (folder / bench / "netlists").glob("dvcc*.spice"))
-    return {"figures": figures, "statuses": statuses, "netlists": netlist_kinds, "dvcc_netlists": dvcc_netlists,
-            "seconds": record["seconds"]}
+    return {"figures": figures, "statuses": statuses, "netlists": netlist_kinds, "dvcc_netlists": dvcc_netlists}
 
 
 def pick(values, how):
@@ -187,8 +195,9 @@ def main():
     corners, rows = load_config(CONFIG)
     corner_by_name = {corner["name"]: corner for corner in corners}
 
+    planned = planned_runs()
     runs, failures = {}, []
-    for crossing, bench in planned_runs():
+    for crossing, bench in planned:
         try:
             runs[crossing, bench] = read_run(crossing, bench)
         except ReportError as error:
@@ -204,7 +213,7 @@ def main():
         for crossing in CROSSINGS:
             run = runs.get((crossing, bench))
             if run is None:
-                cells.append("failed" if (crossing, bench) in planned_runs() else "")
+                cells.append("failed" if (crossing, bench) in planned else "")
                 continue
             if figure not in run["figures"]:
                 failures.append(f"At {crossing}, the {bench} bench printed no {figure}.")
@@ -224,8 +233,8 @@ def main():
                     continue
                 if any(status.startswith("missed") for status in found):
                     text = f"**{number(value)}**"
-                    sentence = (f"At {crossing}, {SUBJECTS[bench]} {label} reads {number(value)} {unit} "
-                                f"against {limit_text(row, unit)}, so it misses the row {row['name']}")
+                    sentence = (f"At {crossing}, {bench}.{figure} ({label}) reads {number(value)} {unit} "
+                                f"against {limit_text(row, unit, notes=False)}, so it misses the row {row['name']}")
                     if row.get("stretch"):
                         sentence += ", a stretch row that gates nothing"
                     elif "corners" in row:
@@ -234,7 +243,7 @@ def main():
                         hard_misses += 1
                     misses.append(sentence + ".")
             cells.append(text)
-        limits = ", ".join(limit_text(row, unit) for row in figure_rows)
+        limits = ", ".join(limit_text(row) for row in figure_rows)
         tables.setdefault(bench, []).append(f"| {label} | {unit} | {limits} | " + " | ".join(cells) + " |")
 
     # what was simulated
@@ -248,25 +257,26 @@ def main():
     commit = manifest["commit"][:7]
     made_on = f"commit {commit}" + (" with uncommitted changes to " + ", ".join(
         change[3:] for change in manifest["changed"]) if manifest["changed"] else "")
-    simulated = "schematics" if kinds == {"schematic"} else " and ".join(sorted(kinds)) + " netlists"
-    if dvcc_netlists == {"dvcc1.schematic.spice", "dvcc2.schematic.spice"} and loads:
+    if kinds == {"schematic"} and dvcc_netlists == {"dvcc1.schematic.spice", "dvcc2.schematic.spice"} and loads:
         if loads["dvcc1"] == loads["dvcc2"]:
             where = f"{loads['dvcc1']} in each"
         else:
             where = f"{loads['dvcc1']} in DVCC1 and {loads['dvcc2']} in DVCC2"
-        dvcc_words = f"Both DVCCs were simulated as schematics with their estimated wire loads inside the cells ({where})."
+        dvcc_words = ("Every run simulated the schematics, and both DVCCs carry their estimated wire loads inside "
+                      f"the cells ({where}).")
     else:
-        dvcc_words = f"The DVCCs were simulated from {', '.join(sorted(dvcc_netlists)) or 'no netlist found'}."
+        dvcc_words = (f"The runs simulated {' and '.join(sorted(kinds)) or 'no'} netlists, the DVCCs from "
+                      f"{', '.join(sorted(dvcc_netlists)) or 'no netlist found'}.")
     text += [
-        "The locked corners (tt, ss_cold, ff_hot) pair slow devices with slow passives and cold with low supply. "
-        "These runs take the remaining crossings of the specification's ranges once, outside CI, with each "
-        "block's shortest bench, the wake bench at every crossing and the thd bench at the two 3.0 V, 125 C "
-        "crossings. The hold cell has no bench of its own, so the standby bench (hold switches closed) and the "
-        "wake bench (their release) stand for it.",
+        "The locked corners pair slow devices with slow passives, cold and low supply (ss_cold), and fast "
+        "devices with fast passives, heat and high supply (ff_hot). These runs take the remaining crossings of "
+        "the specification's ranges once, outside CI, with each block's shortest bench, the wake bench at every "
+        "crossing and the thd bench at the two 3.0 V, 125 C crossings. The hold cell has no bench of its own, "
+        "so the standby bench (hold switches closed) and the wake bench (their release) stand for it.",
         "",
         f"The runs were made on {made_on}, by `make crossings` with the configuration {CONFIG}, "
-        f"{len(planned_runs())} runs of `signoff sim`, {PARALLEL} at a time, each on one thread. "
-        f"They took {total_minutes:.0f} minutes. Every figure comes from the {simulated}. {dvcc_words}",
+        f"{len(planned)} runs of `signoff sim`, {PARALLEL} at a time, each on one thread. "
+        f"They took {total_minutes:.0f} minutes. {dvcc_words}",
         "",
         "| Crossing | Process | VDD | Temp | Passives |",
         "|---|---|---|---|---|",
@@ -297,7 +307,7 @@ def main():
              "A stretch row, or a row that the specification binds at fewer corners, is written down here and "
              "does not fail it."]
 
-    DOC.write_text("\n".join(line for line in text).rstrip("\n") + "\n")
+    DOC.write_text("\n".join(text).rstrip("\n") + "\n")
     print(f"wrote {DOC}: {len(failures)} failed, {len(misses)} missed ({hard_misses} binding)")
     return 1 if failures or hard_misses else 0
 
