@@ -54,7 +54,9 @@ def main():
     for crossing in CROSSINGS:
         (OUT / crossing).mkdir(parents=True)
 
-    manifest = {"commit": git("rev-parse", "HEAD"), "changed": git("status", "--porcelain").splitlines(),
+    # an old doc/crossings.md is the runs' own output, not a change to the design
+    changed = git("status", "--porcelain", "--", ".", ":!doc/crossings.md").splitlines()
+    manifest = {"commit": git("rev-parse", "HEAD"), "changed": changed,
                 "config": CONFIG, "parallel": PARALLEL}
     start = time.monotonic()
     with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
