@@ -37,7 +37,7 @@ gmid:
 
 # Block benches at the crossings of the specification's ranges, once and outside CI, into doc/crossings.md
 .PHONY: crossings
-crossings: cosim
+crossings: cosim gds
 	python3 crossings/run.py
 	python3 crossings/report.py
 

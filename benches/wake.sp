@@ -29,7 +29,7 @@ Xdut1 iin1 vout1 vmid1 ibias1 en_l pre_l vdd1 vddd1 0 rumba_biquad
 
 .control
 set wr_singlescale
-tran 0.5n 5u 0 1n
+tran 0.5n 10u 0 1n
 let out50 = v(vout50) - v(vmid50)
 let out1 = v(vout1) - v(vmid1)
 let idd50 = -(i(vdd50) + i(vddd50) + i(vmirror50))

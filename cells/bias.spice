@@ -38,9 +38,9 @@ XMbnr nref PREB nref VSS sg13_hv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u
 
 * PB filter, 95 kHz, the DVCC gates (2.9 pF) are its capacitor
 XRpb pb0 PB VSS rhigh w=0.5e-6 l=200e-6 ; 400 squares, about 0.55 MOhm, against the PB gates of both DVCCs
-XMbp pb0 PREB PB VDD sg13_hv_pmos w=1.5u l=0.5u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; bypass while PRE is high
-XMbpd PB PRE PB VDD sg13_hv_pmos w=0.75u l=0.5u as=0.255p ad=0.255p ps=2.18u pd=2.18u ; half-size dummy
-XMbpr pb0 PRE pb0 VDD sg13_hv_pmos w=0.75u l=0.5u as=0.255p ad=0.255p ps=2.18u pd=2.18u ; half-size dummy
+XMbp pb0 PREB PB VDD sg13_hv_pmos w=3u l=0.5u as=1.02p ad=1.02p ps=6.68u pd=6.68u ; bypass while PRE is high, wide so that PB meets pb0 before release at ss and 125 C
+XMbpd PB PRE PB VDD sg13_hv_pmos w=1.5u l=0.5u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; half-size dummy
+XMbpr pb0 PRE pb0 VDD sg13_hv_pmos w=1.5u l=0.5u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; half-size dummy
 
 * start-up window, 55 ns after EN at tt
 XRt EN tw VSS rppd w=0.5e-6 l=97e-6 ; about 50 kOhm, sets the kick window
