@@ -135,6 +135,24 @@ ground and coupling together:
   66.0 and 70.1 deg on the schematic (dvcc1_loop). G's 13.2 fF, 3 fF over its estimate, is the cause. The
   row's 60 deg still holds with 4.5 deg to spare. DVCC2 reads 79.8, 77.0 and 82.4 deg as extracted.
 
+## Crossings
+
+- **READY rose 0.39 us before VOUT had settled at ss, 3.0 V, 125 C with slow passives** (the slow-filter
+  crossing, 1 uA input, wake). The wake bench took VOUT's final value at 5 us, before a slow tail had died,
+  and in a 12 us record the same case read -0.60 us. The PB line had not met its diode node pb0 when PRE
+  fell (0.85 mV apart, after the start-up kick overshot by 28 mV), and the bypass switch's release added
+  about as much again. That 1.6 mV then decayed through the PB filter, with a time constant near 1.3 us,
+  into a 0.1 mV tail on VOUT, which is the whole 1% band at 1 uA. Three attempts, each in a 12 us record:
+  1. The PB filter resistor halved (200 squares of rhigh): -0.48 us at the crossing.
+  2. The PB side's dummy switch at full size (1.5u) to cancel the release charge: +0.147 us at the
+     crossing, but -0.124 us at ff_hot and -0.092 us at fast devices with slow passives, and at 1.1u or
+     1.3u one end or the other still misses, since the charge split moves with the corner.
+  3. The bypass switch doubled to 3u/0.5u with both dummies at half its size: PB tracks pb0 with half the
+     time constant during precharge, and the margin is at least 0.143 us at the three corners and the six
+     crossings. Kept.
+  The wake bench now runs to 10 us, and the crossing is a row of its own (ready_margin_hot, ss_cold at
+  125 C).
+
 ## Mid-rail and hold
 
 - **The tap took 188 us to settle after supply-up.** In power-down the hold block ties VMID to the tap, and
