@@ -27,7 +27,7 @@ rules: gds
 	python3 layout/rules.py build/gds/dvcc1.gds build/gds/dvcc2.gds
 
 # Main job at typical: the response, wake-up and noise of the whole circuit
-typical: cosim
+typical: cosim gds
 	for bench in ac wake noise; do \
 	  signoff sim signoff/rumba_biquad.toml $$bench --corner tt || exit 1; \
 	done

@@ -95,7 +95,8 @@ changed the plan before the first cut, unless its row says otherwise.
        simulates correctly would be released.
      - blocks release of the layout
      - Each drawn DVCC gets its own configuration of kind analog, with DRC and LVS, beside the models one.
-     - Not built yet: the layouts stand in the pending list.
+     - drc and lvs of each DVCC's own configuration, and its planted layout fault (Rz cut off G by a
+       missing via), which LVS catches
 
 Drawing, model and crossings
 ----------------------------

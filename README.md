@@ -107,6 +107,34 @@ SIGNOFF OPEN: every row below is met, and what is still open is listed in signof
 The loop margins are read by Middlebrook's double injection at the break, in the whole circuit. The model's
 f0 and the sequencer's bench, reset test and flow are not built yet.
 
+## Layout
+
+Both DVCCs are drawn by layout/dvcc.py, a short gdstk script. It reads each cell's SPICE netlist, so the
+drawing follows the schematic, draws every device with the kit's PCells (nmosHV, pmosHV, cmim, rppd,
+ptap1, ntap1) through KLayout's Python module, and places and wires them by coordinates. `make gds` writes
+build/gds/dvcc1.gds and build/gds/dvcc2.gds, which are not committed.
+
+Each cell has PMOS rows in one NWell with an ntap ring, and NMOS rows between ptap strips, so that every
+N+ area lies well within 20 um of a substrate tie. The input pair, the XM3/XM4 mirror and the flip mirror
+are drawn ABBA, the pair with a dummy at each end. The X device and its three copies form one
+common-centroid array with dummies at both ends, since their ratio is the Z current gain. Wiring is on
+Metal1 to Metal3, and Metal4, Metal5 and TopMetal1 appear only at the MIM terminals. X and XS stay on
+Metal1 and Metal2 and never run beside a Z output.
+
+| Cell | Size | Devices in LVS |
+|---|---|---|
+| DVCC1 | 99.9 x 114.5 um | 30 |
+| DVCC2 | 79.9 x 96.3 um | 22 |
+
+Each DVCC has a configuration of its own (signoff/dvcc1.toml, signoff/dvcc2.toml) in which the kit's
+KLayout deck runs DRC, Magic and netgen run LVS against the cell's netlist, and the follower loop is
+simulated on the extracted cell alone. layout/rules.py (`make rules`) measures two of the kit's rules on
+both GDS with our own code: LU.b and the wide-metal spacing rules. The pictures below are made by
+layout/plot.py (`make plots`) from the drawn GDS.
+
+![DVCC1 layout](doc/dvcc1_layout.png)
+![DVCC2 layout](doc/dvcc2_layout.png)
+
 ## Getting started
 
 Two commands set up a fresh machine with the PDK under PDK_ROOT, ngspice, Icarus Verilog and `signoff`.
@@ -126,10 +154,12 @@ the specification's locked limits (signoff/rumba_biquad.limits.toml, included by
 `signoff run signoff/rumba_biquad.toml` runs every bench at tt, ss_cold and ff_hot, the mismatch samples
 and the planted faults. Its last line is the verdict, and only SIGNOFF PASS is signed off. Until every part
 of the specification is built, the verdict is SIGNOFF OPEN at best, and every open item stands in
-signoff/pending with its reason. CI (.ci/run) builds the sequencer model, runs the tests, runs `signoff run`
-on each configuration in signoff/ and prints signoff/pending.
+signoff/pending with its reason. CI (.ci/run) builds the sequencer model and both DVCC layouts, runs our own rule
+script and the tests, runs `signoff run` on each configuration in signoff/ (the whole circuit, DVCC1 and
+DVCC2) and prints signoff/pending. The crossings of the specification's ranges are run outside CI by
+`make crossings`, which writes doc/crossings.md.
 
-## Layout of the repository
+## Repository
 
 | Folder | Contents |
 |---|---|
@@ -139,5 +169,7 @@ on each configuration in signoff/ and prints signoff/pending.
 | rumba/ | measurement code used by the benches' post scripts |
 | sizing/ | gm/ID tables of sg13_hv_nmos and sg13_hv_pmos, and their generator |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
-| tests/ | tests of the measurement code, their inputs, and the planted faults |
-| doc/ | design review and design failures |
+| layout/ | the DVCC layout script, its picture generator and our own rule script |
+| crossings/ | the crossing corners, their runner and their report generator |
+| tests/ | tests of the measurement code and the rule script, their inputs, and the planted faults |
+| doc/ | design review, design failures, the crossings report and the layout pictures |
