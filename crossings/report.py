@@ -160,6 +160,12 @@ def read_run(crossing, bench):
     with open(values) as handle:
         netlist_kinds = {line["netlist"] for line in csv.DictReader(handle)}
     dvcc_netlists = sorted(path.name for path in (folder / bench / "netlists").glob("dvcc*.spice"))
+
+    # signoff names a drawn cell's netlist CELL.spice and says in its first line where it came from
+    for name in list(dvcc_netlists):
+        first = (folder / bench / "netlists" / name).read_text().split("\n", 1)[0]
+        if "extracted" in first:
+            dvcc_netlists[dvcc_netlists.index(name)] = name.replace(".spice", ".extracted.spice")
     return {"figures": figures, "statuses": statuses, "netlists": netlist_kinds, "dvcc_netlists": dvcc_netlists}
 
 
@@ -264,6 +270,9 @@ def main():
             where = f"{loads['dvcc1']} in DVCC1 and {loads['dvcc2']} in DVCC2"
         dvcc_words = ("Every run simulated the schematics, and both DVCCs carry their estimated wire loads inside "
                       f"the cells ({where}).")
+    elif dvcc_netlists == {"dvcc1.extracted.spice", "dvcc2.extracted.spice"}:
+        dvcc_words = ("Both DVCCs were simulated as extracted from their drawn layouts (capacitance only), and "
+                      "the other blocks as schematics.")
     else:
         dvcc_words = (f"The runs simulated {' and '.join(sorted(kinds)) or 'no'} netlists, the DVCCs from "
                       f"{', '.join(sorted(dvcc_netlists)) or 'no netlist found'}.")

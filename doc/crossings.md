@@ -4,7 +4,7 @@
 
 The locked corners pair slow devices with slow passives, cold and low supply (ss_cold), and fast devices with fast passives, heat and high supply (ff_hot). These runs take the remaining crossings of the specification's ranges once, outside CI, with each block's shortest bench, the wake bench at every crossing and the thd bench at the two 3.0 V, 125 C crossings. The hold cell has no bench of its own, so the standby bench (hold switches closed) and the wake bench (their release) stand for it.
 
-The runs were made on commit dfa4944, by `make crossings` with the configuration crossings/crossings.toml, 44 runs of `signoff sim`, 3 at a time, each on one thread. They took 5 minutes. Every run simulated the schematics, and both DVCCs carry their estimated wire loads inside the cells (G 10 fF, D 10 fF, XS 5 fF, F 5 fF in each).
+The runs were made on commit 793d460, by `make crossings` with the configuration crossings/crossings.toml, 44 runs of `signoff sim`, 3 at a time, each on one thread. They took 17 minutes. Both DVCCs were simulated as extracted from their drawn layouts (capacitance only), and the other blocks as schematics.
 
 | Crossing | Process | VDD | Temp | Passives |
 |---|---|---|---|---|
@@ -23,42 +23,42 @@ Each figure is the one that the bench prints, with the limit of its row where on
 
 | Figure | Unit | Limit | slow_filter | fast_hot_low | slow_devices | fast_devices | tt_cold | tt_hot |
 |---|---|---|---|---|---|---|---|---|
-| loop phase margin | deg | at least 60 | 74.1 | 69.8 | 68.6 | 62.9 | 66.7 | 72.6 |
-| phase of i_Z/v_Y at f0, worst Z | deg | -1 to 1 (stretch, our own) | **-1.65** | **-1.68** | -0.686 | 0.405 | -0.433 | **-1.66** |
-| X-node capacitance | fF |  | 120 | 112 | 115 | 120 | 118 | 115 |
+| loop phase margin | deg | at least 60 | 74.0 | 70.1 | 67.8 | 61.6 | 65.6 | 72.6 |
+| phase of i_Z/v_Y at f0, worst Z | deg | -1 to 1 (stretch, our own) | **-1.63** | **-1.67** | -0.590 | 0.460 | -0.335 | **-1.65** |
+| X-node capacitance | fF |  | 120 | 111 | 115 | 119 | 118 | 114 |
 | quiescent current | uA |  | 227 | 228 | 223 | 225 | 223 | 228 |
-| Z output resistance at mid-scale, least | MOhm |  | 5.51 | 4.84 | 3.36 | 4.08 | 3.61 | 5.43 |
-| Z1+ current-gain error at full scale | % |  | 1.20 | 1.16 | 1.61 | 1.49 | 1.59 | 1.10 |
-| Z2+ current-gain error at full scale | % |  | -0.0298 | -0.0286 | -0.0186 | -0.0181 | -0.0195 | -0.0196 |
-| Z- current-gain error at full scale | % |  | 1.21 | 1.32 | 1.91 | 1.96 | 1.77 | 1.33 |
-| Z1+ output resistance at full scale | MOhm |  | 1.97 | 2.01 | 1.23 | 1.33 | 1.36 | 2.07 |
-| Z2+ output resistance at full scale | MOhm |  | 0.966 | 1.04 | 1.19 | 1.30 | 1.17 | 1.50 |
-| Z- output resistance at full scale | MOhm |  | 4.91 | 5.32 | 4.53 | 5.05 | 4.60 | 5.92 |
+| Z output resistance at mid-scale, least | MOhm |  | 5.17 | 4.53 | 3.25 | 3.80 | 3.43 | 5.09 |
+| Z1+ current-gain error at full scale | % |  | 1.26 | 1.23 | 1.59 | 1.52 | 1.60 | 1.16 |
+| Z2+ current-gain error at full scale | % |  | -0.0323 | -0.0312 | -0.0187 | -0.0189 | -0.0200 | -0.0214 |
+| Z- current-gain error at full scale | % |  | 1.27 | 1.38 | 1.90 | 2.02 | 1.79 | 1.40 |
+| Z1+ output resistance at full scale | MOhm |  | 1.87 | 1.90 | 1.24 | 1.30 | 1.35 | 1.96 |
+| Z2+ output resistance at full scale | MOhm |  | 0.920 | 0.980 | 1.21 | 1.28 | 1.17 | 1.42 |
+| Z- output resistance at full scale | MOhm |  | 4.90 | 5.31 | 4.53 | 5.05 | 4.59 | 5.92 |
 
 ### DVCC2
 
 | Figure | Unit | Limit | slow_filter | fast_hot_low | slow_devices | fast_devices | tt_cold | tt_hot |
 |---|---|---|---|---|---|---|---|---|
-| loop phase margin | deg | at least 60 | 74.6 | 70.8 | 66.0 | 62.4 | 65.2 | 72.8 |
-| phase of i_Z/v_Y at f0 | deg | -1 to 1 (stretch, our own) | -0.326 | -0.568 | 0.0129 | 0.523 | 0.257 | -0.449 |
-| X-node capacitance | fF |  | 110 | 97.8 | 97.4 | 109 | 103 | 103 |
+| loop phase margin | deg | at least 60 | 84.7 | 82.2 | 77.2 | 71.7 | 75.5 | 83.7 |
+| phase of i_Z/v_Y at f0 | deg | -1 to 1 (stretch, our own) | -0.834 | **-1.01** | -0.285 | 0.225 | -0.0417 | -0.923 |
+| X-node capacitance | fF |  | 108 | 94.6 | 94.7 | 106 | 101 | 101 |
 | quiescent current | uA |  | 149 | 150 | 148 | 149 | 148 | 150 |
 | Z- output resistance at mid-scale | MOhm |  | 5.58 | 4.93 | 3.15 | 3.99 | 3.44 | 5.63 |
-| Z- current-gain error at full scale | % |  | 0.181 | 0.271 | 0.419 | 0.501 | 0.255 | 0.285 |
+| Z- current-gain error at full scale | % |  | 0.178 | 0.269 | 0.412 | 0.490 | 0.247 | 0.282 |
 | Z- output resistance at full scale | MOhm |  | 0.830 | 0.919 | 0.969 | 1.13 | 0.962 | 1.34 |
 
 ### Mid-rail buffer
 
 | Figure | Unit | Limit | slow_filter | fast_hot_low | slow_devices | fast_devices | tt_cold | tt_hot |
 |---|---|---|---|---|---|---|---|---|
-| loop phase margin | deg | at least 60 | 95.8 | 90.3 | 93.8 | 100 | 97.2 | 92.7 |
-| loop crossover | MHz |  | 4.99 | 6.27 | 7.90 | 7.00 | 7.37 | 5.57 |
+| loop phase margin | deg | at least 60 | 95.6 | 90.0 | 93.5 | 100 | 97.1 | 92.5 |
+| loop crossover | MHz |  | 5.00 | 6.29 | 7.92 | 7.02 | 7.39 | 5.59 |
 
 ### Bias cell
 
 | Figure | Unit | Limit | slow_filter | fast_hot_low | slow_devices | fast_devices | tt_cold | tt_hot |
 |---|---|---|---|---|---|---|---|---|
-| start-up time | us | at most 0.5 | 0.300 | 0.230 | 0.126 | 0.301 | 0.186 | 0.186 |
+| start-up time | us | at most 0.5 | 0.300 | 0.301 | 0.301 | 0.301 | 0.301 | 0.301 |
 
 ### Level shifter
 
@@ -71,37 +71,35 @@ Each figure is the one that the bench prints, with the limit of its row where on
 
 | Figure | Unit | Limit | slow_filter | fast_hot_low | slow_devices | fast_devices | tt_cold | tt_hot |
 |---|---|---|---|---|---|---|---|---|
-| supply current with PD high | uA | at most 3 (binds at ff_hot only) | 0.430 | 0.791 | 0.580 | 0.349 | 0.399 | 0.605 |
+| supply current with PD high | uA | at most 3 (binds at ff_hot only) | 0.431 | 0.791 | 0.581 | 0.350 | 0.400 | 0.606 |
 
 ### Whole circuit, wake-up
 
 | Figure | Unit | Limit | slow_filter | fast_hot_low | slow_devices | fast_devices | tt_cold | tt_hot |
 |---|---|---|---|---|---|---|---|---|
-| wake-up, larger of 1 uA and 50 uA | us | at most 2, at most 1 (stretch) | **1.41** | 0.729 | 0.728 | 0.865 | 0.793 | 0.797 |
-| wake-up at 1 uA | us |  | 1.41 | 0.728 | 0.728 | 0.865 | 0.793 | 0.796 |
-| wake-up at 50 uA | us |  | 0.871 | 0.729 | 0.719 | 0.855 | 0.784 | 0.797 |
-| READY after VOUT settled, smaller of the two | us | at least 0 | **-0.386** | 0.297 | 0.297 | 0.161 | 0.232 | 0.229 |
-| READY after VOUT settled at 1 uA | us |  | -0.386 | 0.297 | 0.297 | 0.161 | 0.232 | 0.230 |
-| READY after VOUT settled at 50 uA | us |  | 0.155 | 0.297 | 0.307 | 0.170 | 0.242 | 0.229 |
-| settled DC transimpedance | kOhm | 8.5 to 11.5 | 11.1 | 9.11 | 8.83 | 10.8 | 9.79 | 10.1 |
-| supply current, 50 uA input | mA | at most 1.2 (binds at tt only) | 0.752 | 0.755 | 0.745 | 0.751 | 0.746 | 0.755 |
+| wake-up, larger of 1 uA and 50 uA | us | at most 2, at most 1 (stretch) | 0.883 | 0.731 | 0.729 | 0.872 | 0.797 | 0.799 |
+| wake-up at 1 uA | us |  | 0.883 | 0.726 | 0.729 | 0.872 | 0.797 | 0.797 |
+| wake-up at 50 uA | us |  | 0.874 | 0.731 | 0.722 | 0.860 | 0.787 | 0.799 |
+| READY after VOUT settled, smaller of the two | us | at least 0, at least 0 (binds at ss_cold only, our own) | 0.143 | 0.295 | 0.296 | 0.153 | 0.228 | 0.226 |
+| READY after VOUT settled at 1 uA | us |  | 0.143 | 0.299 | 0.296 | 0.153 | 0.228 | 0.228 |
+| READY after VOUT settled at 50 uA | us |  | 0.152 | 0.295 | 0.304 | 0.166 | 0.238 | 0.226 |
+| settled DC transimpedance | kOhm | 8.5 to 11.5 | 11.1 | 9.10 | 8.83 | 10.8 | 9.79 | 10.1 |
+| supply current, 50 uA input | mA | at most 1.2 (binds at tt only) | 0.751 | 0.755 | 0.744 | 0.748 | 0.744 | 0.754 |
 
 ### Whole circuit, distortion
 
 | Figure | Unit | Limit | slow_filter | fast_hot_low | slow_devices | fast_devices | tt_cold | tt_hot |
 |---|---|---|---|---|---|---|---|---|
-| THD, 500 kHz, 0.5 Vpp | dB | at most -45 | -51.0 | -53.9 |  |  |  |  |
+| THD, 500 kHz, 0.5 Vpp | dB | at most -45 | -50.6 | -53.4 |  |  |  |  |
 
 ## Misses and failed runs
 
-At slow_filter, dvcc1_loop.zphase_deg (phase of i_Z/v_Y at f0, worst Z) reads -1.65 deg against -1 to 1 deg, so it misses the row dvcc1_zphase, a stretch row that gates nothing.
+At slow_filter, dvcc1_loop.zphase_deg (phase of i_Z/v_Y at f0, worst Z) reads -1.63 deg against -1 to 1 deg, so it misses the row dvcc1_zphase, a stretch row that gates nothing.
 
-At fast_hot_low, dvcc1_loop.zphase_deg (phase of i_Z/v_Y at f0, worst Z) reads -1.68 deg against -1 to 1 deg, so it misses the row dvcc1_zphase, a stretch row that gates nothing.
+At fast_hot_low, dvcc1_loop.zphase_deg (phase of i_Z/v_Y at f0, worst Z) reads -1.67 deg against -1 to 1 deg, so it misses the row dvcc1_zphase, a stretch row that gates nothing.
 
-At tt_hot, dvcc1_loop.zphase_deg (phase of i_Z/v_Y at f0, worst Z) reads -1.66 deg against -1 to 1 deg, so it misses the row dvcc1_zphase, a stretch row that gates nothing.
+At tt_hot, dvcc1_loop.zphase_deg (phase of i_Z/v_Y at f0, worst Z) reads -1.65 deg against -1 to 1 deg, so it misses the row dvcc1_zphase, a stretch row that gates nothing.
 
-At slow_filter, wake.t_wake_us (wake-up, larger of 1 uA and 50 uA) reads 1.41 us against at most 1 us, so it misses the row wake_fast, a stretch row that gates nothing.
-
-At slow_filter, wake.ready_margin_us (READY after VOUT settled, smaller of the two) reads -0.386 us against at least 0 us, so it misses the row ready_margin.
+At fast_hot_low, dvcc2_loop.zphase_deg (phase of i_Z/v_Y at f0) reads -1.01 deg against -1 to 1 deg, so it misses the row dvcc2_zphase, a stretch row that gates nothing.
 
 `make crossings` ends with an error when a run fails or a row that binds at every corner is missed. A stretch row, or a row that the specification binds at fewer corners, is written down here and does not fail it.
