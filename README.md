@@ -76,36 +76,43 @@ because VOUT has the 10 kOhm output impedance of R3.
 
 ## Results
 
-Figures from the schematic (first-cut transistors with estimated wire loads, no layout yet), all from one
-`signoff run signoff/rumba_biquad.toml` by .ci/run on commit 780d6c1. Its verdict was
-SIGNOFF OPEN: every row below is met, and what is still open is listed in signoff/pending.
+All figures below come from one run of .ci/run on a clean clone at commit 2e367db, which ran
+`signoff run` on signoff/rumba_biquad.toml, signoff/dvcc1.toml and signoff/dvcc2.toml. DVCC1 and DVCC2
+were simulated as extracted from their drawn layouts (capacitance only), and the other blocks (bias,
+mid-rail, hold, level shifters) as schematics with the top level's estimated wire loads. The whole
+circuit's verdict was SIGNOFF OPEN: every row below is met except the stretch rows marked, and what is
+still open is listed in signoff/pending. Both DVCC configurations read SIGNOFF PASS.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| f0 | 3.582 to 4.378 MHz at tt | 3.782 | 3.167 | 4.555 | ac |
-| Q | 0.85 to 1.15 | 0.952 | 0.935 | 0.978 | ac |
-| Q, 30 mismatch samples | 0.85 to 1.15 | 0.904 to 0.998 | | | ac |
-| passband gain | 9.5 to 10.5 kOhm at tt | 9.89 | | | ac |
-| settled DC gain after wake-up | 8.5 to 11.5 kOhm | 9.88 | 10.70 | 9.10 | wake |
-| wake-up, larger of 1 uA and 50 uA | 2 us (stretch 1 us) | 0.79 | 0.87 | 0.73 | wake |
-| READY after VOUT settled | at least 0 us | 0.231 | 0.160 | 0.297 | wake |
-| READY after VOUT settled, first wake after supply-up | at least 0 us | | 0.168 | | powerup |
-| active supply current, 50 uA input | 1.2 mA at tt | 0.750 | 0.743 | 0.758 | wake |
+| f0 | 3.582 to 4.378 MHz at tt | 3.775 | | | ac |
+| Q | 0.85 to 1.15 | 0.972 | 0.953 | 1.004 | ac |
+| Q, 30 mismatch samples at each corner | 0.85 to 1.15 | 0.920 to 1.017 | 0.908 to 0.993 | 0.950 to 1.053 | ac |
+| passband gain | 9.5 to 10.5 kOhm at tt | 9.91 | | | ac |
+| settled DC gain after wake-up | 8.5 to 11.5 kOhm | 9.89 | 10.74 | 9.11 | wake |
+| wake-up, larger of 1 uA and 50 uA | 2 us (stretch 1 us) | 0.80 | 0.87 | 0.73 | wake |
+| READY after VOUT settled | at least 0 us | 0.229 | 0.153 | 0.295 | wake |
+| READY after VOUT settled at ss, 3.0 V, 125 C | at least 0 us (our own) | | 0.143 | | wake |
+| READY after VOUT settled, first wake after supply-up | at least 0 us | | 0.164 | | powerup |
+| active supply current, 50 uA input | 1.2 mA at tt | 0.749 | | | wake |
 | standby current | 3 uA at ff_hot | | | 0.947 | standby |
-| output noise, 10 kHz to 10 MHz | 300 uVrms | 263 | 260 | 264 | noise |
-| of which the bias cell | | 47 | 44 | 52 | noise |
-| THD, 500 kHz, 0.5 Vpp | -45 dB | -49.7 | -46.1 | -52.7 | thd |
-| output offset, 30 mismatch samples | +-30 mV (stretch) | -7.4 to 16.7 | | | offset |
-| mid-rail loop phase margin | 60 deg | 95.6 | 100.1 | 89.8 | midrail_loop |
-| DVCC1 loop phase margin | 60 deg | 64.4 | 62.2 | 64.0 | dvcc1_loop |
-| DVCC2 loop phase margin | 60 deg | 71.6 | 70.2 | 73.4 | dvcc2_loop |
-| DVCC1 phase of i_Z/v_Y at f0, worst Z | +-1 deg (our own, stretch) | -0.34 | +0.43 | -0.89 | dvcc1_loop |
-| DVCC2 phase of i_Z/v_Y at f0 | +-1 deg (our own, stretch) | -0.02 | +0.37 | -0.58 | dvcc2_loop |
-| bias start-up | 0.5 us | 0.152 | 0.142 | 0.149 | startup |
+| output noise, 10 kHz to 10 MHz | 300 uVrms | 276 | 287 | 271 | noise |
+| THD, 500 kHz, 0.5 Vpp | -45 dB | -51.5 | -48.8 | -54.1 | thd |
+| output offset, 30 mismatch samples | +-30 mV (stretch) | -30.5 to 27.3 (missed) | | | offset |
+| mid-rail loop phase margin | 60 deg | 95.3 | 99.9 | 89.4 | midrail_loop |
+| DVCC1 loop phase margin | 60 deg | 70.2 | 64.5 | 70.4 | dvcc1_loop |
+| DVCC2 loop phase margin | 60 deg | 79.8 | 77.0 | 82.4 | dvcc2_loop |
+| DVCC1 phase of i_Z/v_Y at f0, worst Z | +-1 deg (our own, stretch) | -0.82 | +0.35 | -1.66 (missed) | dvcc1_loop |
+| DVCC2 phase of i_Z/v_Y at f0 | +-1 deg (our own, stretch) | -0.34 | +0.10 | -0.99 | dvcc2_loop |
+| bias start-up | 0.5 us | 0.301 | 0.301 | 0.301 | startup |
 | level-shifter delay | 10 ns (our own) | 1.60 | 2.19 | 1.56 | lshift |
+| DVCC1 follower loop, cell alone | 60 deg (our own) | 83.2 | 77.3 | 86.7 | dvcc1_alone |
+| DVCC2 follower loop, cell alone | 60 deg (our own) | 72.1 | 66.4 | 77.9 | dvcc2_alone |
 
-The loop margins are read by Middlebrook's double injection at the break, in the whole circuit. The model's
-f0 and the sequencer's bench, reset test and flow are not built yet.
+The loop margins are read by Middlebrook's double injection at the break, in the whole circuit except
+for the two rows on the cells alone. Drawing the DVCCs raised the output noise and widened the untrimmed
+offset spread, and "Design failures" (Drawn DVCCs) gives the causes. The runs at the crossings of the
+specification's ranges are in "Crossings of the specification's ranges". The model's f0 and the sequencer's bench, reset test and flow are not built yet.
 
 ## Layout
 

@@ -110,7 +110,9 @@ reads 0.865 us and a READY margin of 0.160 us.
 ## Drawn DVCCs
 
 Both DVCCs are drawn by layout/dvcc.py and simulated as extracted (capacitance only) in every bench. The
-estimated loads came out of the cells. Summed over every capacitor on the net in the extracted netlist,
+estimated loads came out of the cells. The loop figures and node capacitances below come from `signoff sim`
+runs on commit 084c056, and the noise, offset and Q figures from the CI run on commit 2e367db, both as
+extracted unless a figure says schematic. Summed over every capacitor on the net in the extracted netlist,
 ground and coupling together:
 
 | Net | DVCC1 (fF) | DVCC2 (fF) | estimate (fF) |
@@ -125,7 +127,7 @@ ground and coupling together:
   and NMOS cascode rows, and the cascodes' own drain and source strips couple to it (5.6 fF to zfn alone).
   The flip pole moves down, and DVCC1's Z- phase at ff_hot reads -1.66 to -0.97 deg as extracted, against
   -1.67 to -0.92 deg on the schematic, so the stretch row dvcc1_zphase stays missed at ff_hot by the same
-  amount. Shortening F means moving the flip cascodes next to the Z- chain, which is not done yet.
+  amount. Moving the flip cascodes next to the Z- chain would shorten F, and was not tried.
 - **The X-node capacitance needed no change to Cx.** X gained the via stack to Cx and its Metal2 riser, and
   XS lost its 5 fF estimate. The loop benches read cx_ff of 116.2, 123.1 and 109.1 fF for DVCC1 and 100.6,
   107.7 and 93.6 fF for DVCC2 at tt, ss_cold and ff_hot as extracted, against 116.7, 123.2 and 110.2 fF
@@ -134,6 +136,20 @@ ground and coupling together:
 - **DVCC1's loop lost 1.5 deg at ss_cold in drawing**: 70.2, 64.5 and 70.4 deg as extracted against 70.3,
   66.0 and 70.1 deg on the schematic (dvcc1_loop). G's 13.2 fF, 3 fF over its estimate, is the cause. The
   row's 60 deg still holds with 4.5 deg to spare. DVCC2 reads 79.8, 77.0 and 82.4 deg as extracted.
+
+- **Noise rose by 4% at tt and 10% at ss_cold as drawn** (noise: 276.3, 287.3 and 271.3 uVrms at tt,
+  ss_cold and ff_hot against 265.4, 262.2 and 267.3 on the schematic). The output is still within the
+  specification's 300 uVrms. The rise comes from DVCC1 (225.5 to 237.8 uVrms of its devices at tt), and
+  within it from the X device and its copies and XM3/XM4, which the common-centroid arrays draw as two
+  fingers of half the width. The kit's model gives such a finger about 8% more noise than the
+  full-width device (flicker 10%, channel thermal 3%), and removing every extracted capacitor left the
+  total unchanged (276.3 uVrms), so the wiring is not the cause.
+- **The untrimmed offset spread doubled as drawn** (offset, 30 samples at tt): sigma 14.3 mV and
+  -30.5 to 27.3 mV, against 6.2 mV and -7.5 to 16.8 mV on the schematic, so one sample misses the stretch
+  row's 30 mV by 0.5 mV. Splitting the same six NMOS devices into two half-width instances in the
+  schematic gives sigma 13.7 mV, so the split, not the wiring, changes the spread. Q under mismatch moved
+  the other way (sigma_Q 0.019, 0.018 and 0.020 at tt, ss_cold and ff_hot as extracted, worst samples
+  0.920, 0.908 and 0.950). The offset is untrimmed and the row is a stretch, so nothing was changed.
 
 ## Crossings
 
@@ -152,6 +168,9 @@ ground and coupling together:
      crossings. Kept.
   The wake bench now runs to 10 us, and the crossing is a row of its own (ready_margin_hot, ss_cold at
   125 C).
+  The wider switch releases more charge onto PB at tt, so the bias start-up bench now sees the PB and
+  DVCC1 supply currents leave their 2% band for an instant at the PRE edge, and reads 0.301 us at every
+  corner instead of 0.13 to 0.15 us. The specification allows 0.5 us.
 
 ## Mid-rail and hold
 
