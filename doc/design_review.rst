@@ -124,7 +124,7 @@ checked in the kit's PCell code, and the spread of L5 against a 30-sample run of
        beside XM3/XM4 with Rz and Cc at its end, so G stays short.
      - dvcc1_loop and dvcc2_loop on the extracted cells at every corner (rows dvcc1_pm, dvcc2_pm), and the
        follower row of each DVCC's own configuration; the extracted capacitance of G, D, X and XS is kept in
-       the failure notes
+       "Design failures"
    * - L2
      - The kit's cmim has its MINUS plate on Metal5 and PLUS on TopMetal1. Wired on Metal1 to Metal3 alone,
        Cx and Cc are open and LVS fails. Cc's wide Metal5 plate also brings in the 0.6 um wide-line space.
@@ -148,11 +148,11 @@ checked in the kit's PCell code, and the spread of L5 against a 30-sample run of
      - risks thd, wake
      - A full-scale DC point in each DVCC bench (i_X 95 uA, Z1+ at VMID + 0.75 V, the others at
        VMID - 0.65 V) printing the current-gain error and r_Z, and thd at both 3.0 V, 125 C crossings.
-     - make crossings, with its results in the crossings report
+     - make crossings, with its results in "Crossings of the specification's ranges"
    * - L5
      - Q goes as sqrt(β11·β21)/β13, so DVCC1's Z- chain counts one for one. XMzf against XMx gives about
        1.7% and the flip mirror 0.7%, sigma_Q about 2.2%, and the worst of 30 samples at ss_cold is 0.895.
        Smaller gates on G, the cheap way to loop margin, widen the spread.
      - risks q_mismatch
      - The flip mirror doubled in area (16u/0.6u), off G. Loop margin bought with Rz and Cc only.
-     - q_mismatch at every corner, 30 samples each; sigma_Q per corner in the failure notes
+     - q_mismatch at every corner, 30 samples each; sigma_Q per corner in "Design failures"
