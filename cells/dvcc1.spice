@@ -10,7 +10,7 @@ XM4 G D VSS VSS sg13_hv_nmos w=5u l=0.45u as=1.7p ad=1.7p ps=10.68u pd=10.68u ; 
 
 * compensation, the zero cancels the X-node pole
 XRz G cz VSS rppd w=2e-6 l=20e-6 ; 2.6 kOhm, zero near 160 MHz
-XCc cz VSS cap_cmim w=20e-6 l=20e-6 ; 0.6 pF, keeps 65 deg with the zero near 100 MHz
+XCc cz VSS cap_cmim w=20e-6 l=20e-6 ; 0.6 pF, zero near 100 MHz, 64 deg at ss_cold as drawn
 
 * The Z outputs copy the current into this capacitor, a lead that cancels the follower's lag at f0.
 * A MIM part tracks Cc over the corners. With it the X node holds about 117 fF.
@@ -35,7 +35,7 @@ XMpz2c ZP2 PC z2p VDD sg13_hv_pmos w=48u l=0.5u ng=3 as=11.52p ad=11.52p ps=65.4
 * Z- output through the flip mirror
 XMzf zfn G VSS VSS sg13_hv_nmos w=3.6u l=0.6u as=1.224p ad=1.224p ps=7.88u pd=7.88u ; copy of XMx
 XMzfc F NC zfn VSS sg13_hv_nmos w=80u l=0.5u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u ; copy of XMxc
-XMfd fd F VDD VDD sg13_hv_pmos w=16u l=0.6u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; 30 to 95 uA, twice the area for the Z- copy error, the flip pole still near 300 MHz
+XMfd fd F VDD VDD sg13_hv_pmos w=16u l=0.6u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; 30 to 95 uA, twice the area for the Z- copy error
 XMfdc F PC fd VDD sg13_hv_pmos w=48u l=0.5u ng=3 as=11.52p ad=11.52p ps=65.44u pd=65.44u ; wide-swing diode, matches the drain of XMfo
 XMfo fo F VDD VDD sg13_hv_pmos w=16u l=0.6u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; matched to XMfd
 XMfoc ZN PC fo VDD sg13_hv_pmos w=48u l=0.5u ng=3 as=11.52p ad=11.52p ps=65.44u pd=65.44u ; matched to XMfdc
