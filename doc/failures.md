@@ -161,8 +161,10 @@ ground and coupling together:
   into a 0.1 mV tail on VOUT, which is the whole 1% band at 1 uA. Three attempts, each in a 12 us record:
   1. The PB filter resistor halved (200 squares of rhigh): -0.48 us at the crossing.
   2. The PB side's dummy switch at full size (1.5u) to cancel the release charge: +0.147 us at the
-     crossing, but -0.124 us at ff_hot and -0.092 us at fast devices with slow passives, and at 1.1u or
-     1.3u one end or the other still misses, since the charge split moves with the corner.
+     crossing, but -0.124 us at ff_hot and -0.092 us at fast devices with slow passives, since the charge
+     split moves with the corner. At 1.1u the crossing read -0.192 us. At 1.3u the crossing and ff_hot
+     read 0.143 and 0.164 us, and the other corners were not run, since a size between two misses would
+     hang on the charge split at each corner.
   3. The bypass switch doubled to 3u/0.5u with both dummies at half its size: PB tracks pb0 with half the
      time constant during precharge, and the margin is at least 0.143 us at the three corners and the six
      crossings. Kept.
