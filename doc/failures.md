@@ -172,7 +172,7 @@ ground and coupling together:
   125 C).
   The wider switch releases more charge onto PB at tt, so the bias start-up bench now sees the PB and
   DVCC1 supply currents leave their 2% band for an instant at the PRE edge, and reads 0.301 us at every
-  corner instead of 0.13 to 0.15 us. The specification allows 0.5 us.
+  corner, where the narrower switch gave 0.158 us at tt. The specification allows 0.5 us.
 
 ## Mid-rail and hold
 
