@@ -102,7 +102,7 @@ Drawing, model and crossings
 ----------------------------
 
 Before the DVCCs were drawn, the plan for the second and third phases was read again against the first
-cut's netlists, benches and results, by hand calculation and without simulation. The cmim fact of L2 was
+cut's netlists, benches and results, with small calculations and without simulation. The cmim fact of L2 was
 checked in the kit's PCell code, and the spread of L5 against a 30-sample run of the first cut at ss_cold.
 
 .. list-table::
