@@ -14,7 +14,7 @@ XCc cz VSS cap_cmim w=20e-6 l=20e-6 ; 0.6 pF, zero near 100 MHz, 64 deg at ss_co
 
 * The Z outputs copy the current into this capacitor, a lead that cancels the follower's lag at f0.
 * A MIM part tracks Cc over the corners. With it the X node holds about 117 fF.
-XCx X VSS cap_cmim w=5.2e-6 l=5.2e-6 ; 41 fF
+XCx X VSS cap_cmim w=5.25e-6 l=5.25e-6 ; 42 fF, sized so that X keeps its total as drawn
 
 * X stage
 XMx xn G VSS VSS sg13_hv_nmos w=3.6u l=0.6u as=1.224p ad=1.224p ps=7.88u pd=7.88u ; 30 uA quiescent, 10 to 95 uA, gm/ID 5 at mid-scale, small gate for a far G-node pole, L 0.6 for flicker

@@ -14,7 +14,7 @@ XCc VDD cz cap_cmim w=24e-6 l=24e-6 ; 0.87 pF, holds 60 deg at ss_cold with the 
 
 * The Z output copies the current into this capacitor, a lead that cancels the follower's lag at f0.
 * A MIM part tracks Cc over the corners. With it the X node holds about 100 fF.
-XCx X VSS cap_cmim w=6.5e-6 l=6.5e-6 ; 63 fF
+XCx X VSS cap_cmim w=6.6e-6 l=6.6e-6 ; 65 fF, sized so that X keeps its total as drawn
 
 * X stage
 XMx xp G VDD VDD sg13_hv_pmos w=15u l=0.45u ng=2 as=5.1p ad=2.85p ps=31.36u pd=15.76u ; 30 uA quiescent, 15 to 100 uA, gm/ID 5.8 at mid-scale, small gate for a far G-node pole

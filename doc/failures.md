@@ -128,11 +128,14 @@ ground and coupling together:
   The flip pole moves down, and DVCC1's Z- phase at ff_hot reads -1.66 to -0.97 deg as extracted, against
   -1.67 to -0.92 deg on the schematic, so the stretch row dvcc1_zphase stays missed at ff_hot by the same
   amount. Moving the flip cascodes next to the Z- chain would shorten F, and was not tried.
-- **The X-node capacitance needed no change to Cx.** X gained the via stack to Cx and its Metal2 riser, and
-  XS lost its 5 fF estimate. The loop benches read cx_ff of 116.2, 123.1 and 109.1 fF for DVCC1 and 100.6,
-  107.7 and 93.6 fF for DVCC2 at tt, ss_cold and ff_hot as extracted, against 116.7, 123.2 and 110.2 fF
-  and 103.1, 110.0 and 96.4 fF on the schematic with its estimates. Both are within 3 fF of the
-  schematic, so Cx keeps its drawn size.
+- **X lost up to 2.5 fF in drawing, and each Cx was resized to give it back.** X gained the via stack to
+  Cx and its Metal2 riser, and XS lost its 5 fF estimate. With the schematic's Cx the loop benches read
+  cx_ff of 116.2, 123.1 and 109.1 fF for DVCC1 and 100.6, 107.7 and 93.6 fF for DVCC2 at tt, ss_cold and
+  ff_hot as extracted, against 116.7, 123.2 and 110.2 fF and 103.1, 110.0 and 96.4 fF on the schematic
+  with its estimates. Cx went from 5.2 to 5.25 um in DVCC1 and from 6.5 to 6.6 um in DVCC2, and the
+  extracted cells then read 117.0, 124.0 and 109.8 fF and 102.6, 109.9 and 95.3 fF, within 1.1 fF of
+  the schematic. DVCC2's Z phase at ff_hot moved from -0.99 to -0.97 deg (dvcc1_loop and dvcc2_loop on
+  commit 5f0c0de).
 - **DVCC1's loop lost 1.5 deg at ss_cold in drawing**: 70.2, 64.5 and 70.4 deg as extracted against 70.3,
   66.0 and 70.1 deg on the schematic (dvcc1_loop). G's 13.2 fF, 3 fF over its estimate, is the cause. The
   row's 60 deg still holds with 4.5 deg to spare. DVCC2 reads 79.8, 77.0 and 82.4 deg as extracted.
