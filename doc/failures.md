@@ -135,7 +135,7 @@ ground and coupling together:
   with its estimates. Cx went from 5.2 to 5.25 um in DVCC1 and from 6.5 to 6.6 um in DVCC2, and the
   extracted cells then read 117.0, 124.0 and 109.8 fF and 102.6, 109.9 and 95.3 fF, within 1.1 fF of
   the schematic. DVCC2's Z phase at ff_hot moved from -0.99 to -0.97 deg (dvcc1_loop and dvcc2_loop on
-  commit 5f0c0de).
+  commit 2911c81).
 - **DVCC1's loop lost 1.5 deg at ss_cold in drawing**: 70.2, 64.5 and 70.4 deg as extracted against 70.3,
   66.0 and 70.1 deg on the schematic (dvcc1_loop). G's 13.2 fF, 3 fF over its estimate, is the cause. The
   row's 60 deg still holds with 4.5 deg to spare. DVCC2 reads 79.8, 77.0 and 82.4 deg as extracted.
