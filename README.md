@@ -76,7 +76,7 @@ because VOUT has the 10 kOhm output impedance of R3.
 
 ## Results
 
-All figures below come from one run of .ci/run on a clean clone at commit 2e367db, which ran
+All figures below come from one run of .ci/run on a clean clone at commit e4bd3f9, which ran
 `signoff run` on signoff/rumba_biquad.toml, signoff/dvcc1.toml and signoff/dvcc2.toml. DVCC1 and DVCC2
 were simulated as extracted from their drawn layouts (capacitance only), and the other blocks (bias,
 mid-rail, hold, level shifters) as schematics with the top level's estimated wire loads. The whole
@@ -86,8 +86,8 @@ still open is listed in signoff/pending. Both DVCC configurations read SIGNOFF P
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | f0 | 3.582 to 4.378 MHz at tt | 3.775 | | | ac |
-| Q | 0.85 to 1.15 | 0.972 | 0.953 | 1.004 | ac |
-| Q, 30 mismatch samples at each corner | 0.85 to 1.15 | 0.920 to 1.017 | 0.908 to 0.993 | 0.950 to 1.053 | ac |
+| Q | 0.85 to 1.15 | 0.971 | 0.952 | 1.003 | ac |
+| Q, 30 mismatch samples at each corner | 0.85 to 1.15 | 0.942 to 1.004 | 0.928 to 0.986 | 0.970 to 1.035 | ac |
 | passband gain | 9.5 to 10.5 kOhm at tt | 9.91 | | | ac |
 | settled DC gain after wake-up | 8.5 to 11.5 kOhm | 9.89 | 10.74 | 9.11 | wake |
 | wake-up, larger of 1 uA and 50 uA | 2 us (stretch 1 us) | 0.80 | 0.87 | 0.73 | wake |
@@ -98,16 +98,16 @@ still open is listed in signoff/pending. Both DVCC configurations read SIGNOFF P
 | standby current | 3 uA at ff_hot | | | 0.947 | standby |
 | output noise, 10 kHz to 10 MHz | 300 uVrms | 276 | 287 | 271 | noise |
 | THD, 500 kHz, 0.5 Vpp | -45 dB | -51.5 | -48.8 | -54.1 | thd |
-| output offset, 30 mismatch samples | +-30 mV (stretch) | -30.5 to 27.3 (missed) | | | offset |
+| output offset, 30 mismatch samples | +-30 mV (stretch) | -28.8 to 36.1 (missed) | | | offset |
 | mid-rail loop phase margin | 60 deg | 95.3 | 99.9 | 89.4 | midrail_loop |
-| DVCC1 loop phase margin | 60 deg | 70.2 | 64.5 | 70.4 | dvcc1_loop |
-| DVCC2 loop phase margin | 60 deg | 79.8 | 77.0 | 82.4 | dvcc2_loop |
-| DVCC1 phase of i_Z/v_Y at f0, worst Z | +-1 deg (our own, stretch) | -0.82 | +0.35 | -1.66 (missed) | dvcc1_loop |
-| DVCC2 phase of i_Z/v_Y at f0 | +-1 deg (our own, stretch) | -0.34 | +0.10 | -0.99 | dvcc2_loop |
+| DVCC1 loop phase margin | 60 deg | 70.2 | 64.5 | 70.3 | dvcc1_loop |
+| DVCC2 loop phase margin | 60 deg | 79.7 | 77.1 | 82.1 | dvcc2_loop |
+| DVCC1 phase of i_Z/v_Y at f0, worst Z | +-1 deg (our own, stretch) | -0.81 | +0.36 | -1.66 (missed) | dvcc1_loop |
+| DVCC2 phase of i_Z/v_Y at f0 | +-1 deg (our own, stretch) | -0.31 | +0.13 | -0.97 | dvcc2_loop |
 | bias start-up | 0.5 us | 0.301 | 0.301 | 0.301 | startup |
 | level-shifter delay | 10 ns (our own) | 1.60 | 2.19 | 1.56 | lshift |
-| DVCC1 follower loop, cell alone | 60 deg (our own) | 83.2 | 77.3 | 86.7 | dvcc1_alone |
-| DVCC2 follower loop, cell alone | 60 deg (our own) | 72.1 | 66.4 | 77.9 | dvcc2_alone |
+| DVCC1 follower loop, cell alone | 60 deg (our own) | 83.1 | 77.3 | 86.5 | dvcc1_alone |
+| DVCC2 follower loop, cell alone | 60 deg (our own) | 72.0 | 66.5 | 77.6 | dvcc2_alone |
 
 The loop margins are read by Middlebrook's double injection at the break, in the whole circuit except
 for the two rows on the cells alone. Drawing the DVCCs raised the output noise and widened the untrimmed

@@ -153,6 +153,14 @@ ground and coupling together:
   schematic gives sigma 13.7 mV, so the split, not the wiring, changes the spread. Q under mismatch moved
   the other way (sigma_Q 0.019, 0.018 and 0.020 at tt, ss_cold and ff_hot as extracted, worst samples
   0.920, 0.908 and 0.950). The offset is untrimmed and the row is a stretch, so nothing was changed.
+- **After the Cx resize the same seeds draw a different sample set** (CI run on commit e4bd3f9): offset
+  -28.8 to 36.1 mV with sigma 13.1 mV at tt, so sample 20 misses the stretch row by 6.1 mV, and Q under
+  mismatch 0.942 to 1.004, 0.928 to 0.986 and 0.970 to 1.035 (sigma_Q 0.015, 0.014 and 0.016) at tt,
+  ss_cold and ff_hot. Extraction numbers the devices in the order it finds them, and the extracted DVCC1
+  netlists of commits 2e367db and e4bd3f9 list the same devices in a different order, so each seed falls on
+  other devices. `signoff sim ... offset --corner tt --samples 30` on each of the two commits repeats its
+  own CI figures (-30.5 to 27.3 mV and -28.8 to 36.1 mV). The devices and their mismatch are the same;
+  the offset stays an untrimmed stretch row and was not changed.
 
 ## Crossings
 
