@@ -9,7 +9,7 @@ XM3 D D VSS VSS sg13_hv_nmos w=5u l=0.45u as=1.7p ad=1.7p ps=10.68u pd=10.68u ; 
 XM4 G D VSS VSS sg13_hv_nmos w=5u l=0.45u as=1.7p ad=1.7p ps=10.68u pd=10.68u ; matched to XM3
 
 * compensation, the zero cancels the X-node pole
-XRz G cz VSS rppd w=2e-6 l=20e-6 ; 2.6 kOhm, zero near 160 MHz
+XRz G cz VSS rppd w=2e-6 l=20e-6 ; 2.6 kOhm, zero near 100 MHz with Cc
 XCc cz VSS cap_cmim w=20e-6 l=20e-6 ; 0.6 pF, zero near 100 MHz, 64 deg at ss_cold as drawn
 
 * The Z outputs copy the current into this capacitor, a lead that cancels the follower's lag at f0.

@@ -9,7 +9,7 @@ XM3 D D VDD VDD sg13_hv_pmos w=8u l=0.45u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.
 XM4 G D VDD VDD sg13_hv_pmos w=8u l=0.45u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; matched to XM3
 
 * compensation, the zero cancels the X-node pole
-XRz G cz VSS rppd w=2e-6 l=13e-6 ; 1.7 kOhm, zero near 140 MHz
+XRz G cz VSS rppd w=2e-6 l=13e-6 ; 1.7 kOhm, zero near 110 MHz with Cc
 XCc VDD cz cap_cmim w=24e-6 l=24e-6 ; 0.87 pF, holds 60 deg at ss_cold with the cell alone, where X carries only R1
 
 * The Z output copies the current into this capacitor, a lead that cancels the follower's lag at f0.

@@ -6,15 +6,14 @@ from pathlib import Path
 
 import gdstk
 
+from layers import numbers
+
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "gds"
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout" / "python"
 
-LAYER = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0), "ThickGateOx": (44, 0),
-    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0),
-    "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
-}
+LAYER = numbers("Activ", "GatPoly", "Cont", "pSD", "NWell", "ThickGateOx", "Metal1", "Via1", "Metal2", "Via2",
+                "Metal3", "Via3", "Metal4", "Via4", "Metal5", "TopVia1", "TopMetal1", "Metal1.pin", "Metal2.pin")
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 VIAS = ["Via1", "Via2", "Via3", "Via4"]
 
@@ -203,11 +202,10 @@ class Drawing:
         self.square(high, x, y, 0.4)
 
     def label(self, net, layer, x, y):
-        number = LAYER[layer][0]
         self.rect(layer, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-        self.cell.add(gdstk.rectangle((snap(x - 0.1), snap(y - 0.1)), (snap(x + 0.1), snap(y + 0.1)),
-                                      layer=number, datatype=2))
-        self.cell.add(gdstk.Label(net, (snap(x), snap(y)), layer=number, texttype=2))
+        self.rect(layer + ".pin", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+        number, purpose = LAYER[layer + ".pin"]
+        self.cell.add(gdstk.Label(net, (snap(x), snap(y)), layer=number, texttype=purpose))
 
 
 class Channel:
@@ -474,12 +472,10 @@ def draw(cell_name, kit, library):
     y_cz = ends[far_end]
     y_cc = y_cz - cc.l / 2
     mims["XCc"] = mim(top, kit, cc, x_rz + rz.w + 3.0, y_cc)
-    cz_top = cc.nets[0] == rz.nets[1]
-    if cz_top:
-        top.stack(rz_x, y_cz, "Metal1", "Metal5")
+    top.stack(rz_x, y_cz, "Metal1", "Metal5")
+    if cc.nets[0] == rz.nets[1]:
         tab_to_island(top, mims["XCc"], rz_x, y_cz)
     else:
-        top.stack(rz_x, y_cz, "Metal1", "Metal5")
         plate = mims["XCc"]["plate"]
         top.rect("Metal5", rz_x - 0.3, y_cz - 0.5, plate[0] + 0.1, y_cz + 0.5)
 
@@ -536,8 +532,8 @@ def channel_of(rows, key):
 def mim(top, kit, device, x, y):
     cell = kit.cell("cmim", w=f"{device.w}u", l=f"{device.l}u")
     top.place(cell, x, y)
-    plate = [b for b in boxes(cell, "Metal5")][0]
-    upper = [b for b in boxes(cell, "TopMetal1")][0]
+    plate = boxes(cell, "Metal5")[0]
+    upper = boxes(cell, "TopMetal1")[0]
     return {"plate": (x + plate[0], y + plate[1], x + plate[2], y + plate[3]),
             "top": (x + upper[0], y + upper[1], x + upper[2], y + upper[3])}
 

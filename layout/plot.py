@@ -5,23 +5,28 @@ from pathlib import Path
 import klayout.db as db
 import klayout.lay as lay
 
+from layers import numbers
+
 ROOT = Path(__file__).resolve().parent.parent
 WIDTH = 900
 
-# Layer, colour and stipple (0 solid, 1 hollow, others KLayout's hatches), bottom to top
-LAYERS = [
-    ("NWell", (31, 0), 0xd8e8d0, 0),
-    ("Activ", (1, 0), 0x3fa34d, 0),
-    ("pSD", (14, 0), 0xc07020, 1),
-    ("GatPoly", (5, 0), 0xd03030, 0),
-    ("Metal1", (8, 0), 0x3060d0, 5),
-    ("Metal2", (10, 0), 0xb040b0, 0),
-    ("Metal3", (30, 0), 0xe08000, 0),
-    ("Metal5", (67, 0), 0x707070, 9),
-    ("MIM", (36, 0), 0x404040, 1),
-    ("TopMetal1", (126, 0), 0x909090, 13),
-    ("caption", (255, 0), 0x000000, 0),
+# Layer, colour and stipple (0 solid, 1 hollow, others KLayout's hatches), bottom to top; the caption
+# goes on a layer that the kit does not use
+STYLE = [
+    ("NWell", 0xd8e8d0, 0),
+    ("Activ", 0x3fa34d, 0),
+    ("pSD", 0xc07020, 1),
+    ("GatPoly", 0xd03030, 0),
+    ("Metal1", 0x3060d0, 5),
+    ("Metal2", 0xb040b0, 0),
+    ("Metal3", 0xe08000, 0),
+    ("Metal5", 0x707070, 9),
+    ("MIM", 0x404040, 1),
+    ("TopMetal1", 0x909090, 13),
 ]
+KIT = numbers(*(name for name, _, _ in STYLE))
+LAYERS = [(name, KIT[name], colour, stipple) for name, colour, stipple in STYLE]
+LAYERS.append(("caption", (255, 0), 0x000000, 0))
 
 
 def render(cell_name):

@@ -7,20 +7,10 @@ from pathlib import Path
 
 import klayout.db as db
 
-# SG13G2 drawing layers (layer, datatype), as in the kit's KLayout layer map
-LAYERS = {
-    "Activ": (1, 0),
-    "nSD.block": (7, 21),
-    "pSD": (14, 0),
-    "NWell": (31, 0),
-    "PWell.block": (46, 21),
-    "Metal1": (8, 0),
-    "Metal2": (10, 0),
-    "Metal3": (30, 0),
-    "Metal4": (50, 0),
-    "Metal5": (67, 0),
-    "TopMetal2": (134, 0),
-}
+from layers import numbers
+
+LAYERS = numbers("Activ", "nSD.block", "pSD", "NWell", "PWell.block", "Metal1", "Metal2", "Metal3", "Metal4",
+                 "Metal5", "TopMetal2")
 
 LATCHUP_DISTANCE = 20.0
 CIRCLE_SIDES = 360

@@ -1,13 +1,7 @@
-import os
-import xml.etree.ElementTree as ElementTree
-from pathlib import Path
-
 import klayout.db as db
 import pytest
 
 from layout import rules
-
-KIT_LAYERS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
 
 
 def gds(tmp_path, shapes, name="cell", cell_name=None):
@@ -30,17 +24,6 @@ def check(capsys, *paths):
         if len(fields) > 3 and fields[0] in map(str, paths) and fields[2] in rules.RULES:
             violations.append(line)
     return code, lines, violations
-
-
-def test_layers_match_the_kit():
-    kit = {}
-    for properties in ElementTree.parse(KIT_LAYERS).getroot().iter("properties"):
-        name, source = properties.findtext("name"), properties.findtext("source")
-        if name and source:
-            layer, datatype = source.split("@")[0].split("/")
-            kit[name] = (int(layer), int(datatype))
-    for name, numbers in rules.LAYERS.items():
-        assert kit[name if "." in name else name + ".drawing"] == numbers, name
 
 
 # Latch-up tie distance

@@ -128,10 +128,10 @@ common-centroid array with dummies at both ends, since their ratio is the Z curr
 Metal1 to Metal3, and Metal4, Metal5 and TopMetal1 appear only at the MIM terminals. X and XS stay on
 Metal1 and Metal2 and never run beside a Z output.
 
-| Cell | Size | Devices in LVS |
+| Cell | Size, bounding box from `make gds` | Devices in LVS |
 |---|---|---|
-| DVCC1 | 99.9 x 114.5 um | 30 |
-| DVCC2 | 79.9 x 96.3 um | 22 |
+| DVCC1 | 100.0 x 114.5 um | 30 |
+| DVCC2 | 80.0 x 96.3 um | 22 |
 
 Each DVCC has a configuration of its own (signoff/dvcc1.toml, signoff/dvcc2.toml) in which the kit's
 KLayout deck runs DRC, Magic and netgen run LVS against the cell's netlist, and the follower loop is
