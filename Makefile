@@ -58,3 +58,16 @@ build/rtl/kit_cells.v: $(KIT_VERILOG)/sg13g2_stdcell.v Makefile
 	  /^`endcelldefine/ { copying = 0; held = "" } \
 	  END { for (c in wanted) if (!(c in found)) { print "no kit model for " c > "/dev/stderr"; exit 1 } }' \
 	  $< > $@
+
+# The stopband floor at 100 MHz and the path that sets it, at the three corners, outside CI
+.PHONY: stopband
+stopband: cosim gds
+	for corner in tt ss_cold ff_hot; do \
+	  signoff sim studies/stopband.toml stopband --corner $$corner --out build/stopband/$$corner || exit 1; \
+	done
+	grep -h " = " build/stopband/*/spec/stopband/*/run.log
+
+# Datasheet curves from a whole signoff run: make datasheet-plots RUN=build/signoff/rumba_biquad LABEL="..."
+.PHONY: datasheet-plots
+datasheet-plots:
+	python3 -m rumba.plots $(RUN) "$(LABEL)"

@@ -8,6 +8,8 @@ IS 0 iin dc 25u ac 1
 .control
 op
 noise v(vout, vmid) IS dec 40 10k 10meg 1
+setplot noise1
+wrdata noise_density.txt onoise_spectrum
 setplot noise2
 print all > noise.txt
 .endc
