@@ -41,6 +41,25 @@ crossings: cosim gds
 	python3 crossings/run.py
 	python3 crossings/report.py
 
+# Sequencer testbench and reset test in Icarus, each printing its figure line. SEQ_OUT takes the
+# build, and signoff points it at its own run folder.
+SEQ_OUT ?= build/seq
+SEQ_SOURCES := rtl/rumba_seq.sv build/rtl/kit_cells.v $(KIT_VERILOG)/sg13g2_udp.v
+
+.PHONY: seq-bench seq-reset
+seq-bench: top := rumba_seq_tb
+seq-bench: figure := failures
+seq-reset: top := rumba_seq_reset_tb
+seq-reset: figure := unknown_outputs
+
+seq-bench seq-reset: build/rtl/kit_cells.v
+	mkdir -p $(SEQ_OUT)
+	iverilog -g2012 -s $(top) -o $(SEQ_OUT)/$(top).vvp tb/$(top).sv $(SEQ_SOURCES)
+	vvp -n $(SEQ_OUT)/$(top).vvp > $(SEQ_OUT)/$(top).log; status=$$?; \
+	  cat $(SEQ_OUT)/$(top).log; \
+	  grep -q '^$(figure) = [0-9][0-9]*$$' $(SEQ_OUT)/$(top).log || { echo "$(top) printed no $(figure)" >&2; exit 1; }; \
+	  exit $$status
+
 # Sequencer for d_cosim
 build/rtl/rumba_seq.vvp: rtl/rumba_seq_cosim.sv rtl/rumba_seq.sv build/rtl/kit_cells.v
 	iverilog -g2012 -s rumba_seq_cosim -o $@ $^ $(KIT_VERILOG)/sg13g2_udp.v
