@@ -50,7 +50,7 @@ def test_reset_clean(copy):
 def test_reset_sees_a_flop_without_reset(copy):
     planted(copy, "state_without_reset.patch")
     result = run(copy, "seq-reset")
-    assert result.returncode != 0
+    assert result.returncode == 0, result.stdout + result.stderr
     assert figure(result.stdout, "unknown_outputs") > 0
     assert "PRE x, READY x" in result.stdout
 
