@@ -41,6 +41,16 @@ crossings: cosim gds
 	python3 crossings/run.py
 	python3 crossings/report.py
 
+# Sequencer through the stock flow, typed out as the kit's cells for the standby bench
+FLOW_SOURCES := rtl/rumba_seq.sv $(wildcard flow/*.mk flow/*.sdc flow/*.tcl flow/*.sh flow/*.py)
+
+.PHONY: seq-netlist
+seq-netlist: build/flow/rumba_seq.spice
+
+build/flow/rumba_seq.spice: $(FLOW_SOURCES)
+	flow/run.sh build/flow
+	python3 flow/spice_netlist.py build/flow/rumba_seq_final.v $@ --ports CLK PD EN PRE READY
+
 # Sequencer for d_cosim
 build/rtl/rumba_seq.vvp: rtl/rumba_seq_cosim.sv rtl/rumba_seq.sv build/rtl/kit_cells.v
 	iverilog -g2012 -s rumba_seq_cosim -o $@ $^ $(KIT_VERILOG)/sg13g2_udp.v

@@ -1,0 +1,30 @@
+# rumba_seq timing constraints
+
+set clk_period 100.0
+create_clock -name clk -period $clk_period [get_ports CLK]
+set_clock_uncertainty 0.1 [get_clocks clk]
+
+# Derate of 5%, early and late, on cells and nets
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# Drivers and loads
+# CLK and PD come through kit buffers, and each output drives one level-shifter input.
+set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports {CLK PD}]
+set_load 0.01 [get_ports {EN PRE READY}]
+
+# PD
+# PD is asynchronous. It resets every flop and closes the clock gate, and its release is
+# harmless at any clock phase because every flop but the first synchroniser stage holds D at its
+# reset value until EN rises. We therefore bound its delay to the reset pins and the gate at a
+# tenth of the period instead of timing it against CLK, and drop its hold and removal checks.
+# Without the input delay the clock gate's GATE pin is left unconstrained.
+set_input_delay 0.0 -clock clk [get_ports PD]
+set_max_delay 10.0 -ignore_clock_latency -from [get_ports PD]
+set_false_path -hold -from [get_ports PD]
+
+# Outputs
+# The level shifters and the analog blocks act on EN, PRE and READY without a clock, so each must
+# settle within 10 ns of the clock edge.
+set_output_delay -max [expr {$clk_period - 10.0}] -clock clk [get_ports {EN PRE READY}]
+set_output_delay -min 0.0 -clock clk [get_ports {EN PRE READY}]

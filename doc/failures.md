@@ -13,6 +13,19 @@ the schematic, in `signoff sim` runs at the corner named, unless an entry says o
   printed the delay itself. The bench uses the `gt` operator.
 - **`$isunknown` on a concatenation is wrong in Icarus 13.** It returns 1 although every bit is known.
   A single bit works, and `(^{en, pre, ready}) === 1'bx` is the dependable form for the reset test.
+- **The stock power grid stopped the flow on a core sized for the logic.** The sequencer's 41 cells
+  take 680 um2, but the platform's TopMetal1 and TopMetal2 straps need about 54 um of core in each
+  direction (PDN-0185 on a 37 um core). The core is now 60 by 56.7 um, at 21% utilisation.
+- **The clock gate's GATE pin was an unconstrained endpoint.** PD carried only a `set_max_delay`, which
+  bounded the reset pins but not the gating check. PD now also has an input delay of 0 against the
+  clock, and the 10 ns bound covers both.
+- **The gate-level sequencer draws more than the standby budget gave the logic.** The macro's VDDD pin
+  draws 1.43 uA at ff_hot with the routed sequencer as kit cells, against 0.086 uA with the sequencer
+  in d_cosim, where the budget allowed 0.5 uA. In a copy of the deck with CLK held low it still draws
+  1.28 uA, so leakage of the 51 cells is most of it. One flip-flop held in reset leaks 68 nA at ff_hot
+  in a deck of its own, about 0.48 uA for the seven, and the running clock adds about 0.15 uA in the
+  clock gate's own input stage. The macro's standby current is 2.29 uA
+  against the specification's 3 uA (0.947 uA with d_cosim), so nothing was changed.
 
 ## Bias tree and DVCCs
 
