@@ -68,6 +68,14 @@ def fit_pole_pair(freq, response, f_low=None, f_high=None, iterations=20):
     return w0 / (2 * np.pi), q, -real[0].real / (2 * np.pi), b0
 
 
+def filter_pole_pair(freq, response, f0_guess):
+    """fit_pole_pair on a window from 0.1·f0 to 3·f0, fitted twice so that the window follows the pair."""
+    f0 = f0_guess
+    for _ in range(2):
+        f0, q, fp, dc = fit_pole_pair(freq, response, 0.1 * f0, 3 * f0)
+    return f0, q, fp, dc
+
+
 def passband_gain(freq, response, f0):
     """Real part of the response at its lowest frequency, which must lie at f0/20 or below."""
     freq, response = _clean(freq, response)
@@ -150,3 +158,62 @@ def worst(values, largest=True):
     if not all(np.isfinite(values)):
         raise MeasureError("a case has no figure")
     return max(values) if largest else min(values)
+
+
+# Block transfers and noise spectra for the model
+
+def fit_transfer(freq, response, f_low, f_high, iterations=10):
+    """Fit dc/(1 + s/2πp) to a complex transfer near unity, or dc·(1 + s/2πz) where the data lead.
+
+    Returns (dc, zeros, poles) with frequencies in Hz, as rumba.model.Transfer takes them.
+    """
+    freq, response = _clean(freq, response)
+    keep = (freq >= f_low) & (freq <= f_high)
+    if keep.sum() < 4:
+        raise MeasureError(f"only {keep.sum()} points in the fit window")
+    scale = 2 * np.pi * np.sqrt(freq[keep][0] * freq[keep][-1])
+    s = 2j * np.pi * freq[keep] / scale
+    h = response[keep]
+
+    def solve(columns, target, weight):
+        matrix = np.column_stack(columns) * weight[:, None]
+        vector = target * weight
+        solution, *_ = np.linalg.lstsq(np.vstack([matrix.real, matrix.imag]),
+                                       np.concatenate([vector.real, vector.imag]), rcond=None)
+        return solution
+
+    # Pole: dc - a·h·s = h, reweighted by the last denominator
+    weight = np.ones(len(s))
+    for _ in range(iterations):
+        dc, a = solve([np.ones_like(s), -h * s], h, weight)
+        weight = 1 / np.abs(1 + a * s)
+    if dc == 0:
+        raise MeasureError("the transfer fits to zero")
+    if a > 0:
+        return float(dc), [], [float(scale / a / (2 * np.pi))]
+
+    # A lead: dc + b·s = h, a zero in the left half-plane
+    dc, b = solve([np.ones_like(s), s], h, np.ones(len(s)))
+    if b <= 0 or dc == 0:
+        raise MeasureError("the transfer fits neither a pole nor a zero in the left half-plane")
+    return float(dc), [float(scale * dc / b / (2 * np.pi))], []
+
+
+def fit_noise(freq, density):
+    """Fit white·sqrt(1 + corner/f) to a noise density. Returns (white, corner) in the density's unit and Hz."""
+    freq, density = _clean(freq, density)
+    if np.any(freq <= 0) or np.any(density <= 0):
+        raise MeasureError("frequencies and densities must be positive")
+    if len(freq) < 3:
+        raise MeasureError("too few points for a noise fit")
+    power = density**2
+
+    # power = white² + white²·corner/f, each point weighted by its own power
+    columns = np.column_stack([1 / power, 1 / (freq * power)])
+    (white_power, flicker), *_ = np.linalg.lstsq(columns, np.ones(len(freq)), rcond=None)
+    if flicker < 0:
+        white_power = np.sum(1 / power) / np.sum(1 / power**2)
+        flicker = 0.0
+    if white_power <= 0:
+        raise MeasureError("the noise has no white floor to fit")
+    return float(np.sqrt(white_power)), float(flicker / white_power)

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from rumba.measure import (MeasureError, fit_pole_pair, passband_gain, rising_edge, settling_time, thd_db,
+from rumba.measure import (MeasureError, filter_pole_pair, passband_gain, rising_edge, settling_time, thd_db,
                            worst)
 
 F0_NOMINAL = 3.979e6
@@ -32,10 +32,7 @@ def columns(path, count):
 def ac(folder):
     freq, real, imag = columns(folder / "ac.txt", 3)
     response = real + 1j * imag
-    f0 = F0_NOMINAL
-    # Fit twice, so that the window follows the pole pair found
-    for _ in range(2):
-        f0, q, fp, _ = fit_pole_pair(freq, response, 0.1 * f0, 3 * f0)
+    f0, q, fp, _ = filter_pole_pair(freq, response, F0_NOMINAL)
     gain = -passband_gain(freq, response, f0)
     return {"f0_mhz": f0 / 1e6, "q": q, "fp_mhz": fp / 1e6, "gain_kohm": gain / 1e3}
 
