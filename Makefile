@@ -41,6 +41,12 @@ crossings: cosim gds
 	python3 crossings/run.py
 	python3 crossings/report.py
 
+# The model over temperature and supply from block runs at each point, once and outside CI, into doc/sweep.md
+.PHONY: sweep
+sweep: gds
+	python3 sweep/run.py
+	python3 sweep/report.py
+
 # Sequencer for d_cosim
 build/rtl/rumba_seq.vvp: rtl/rumba_seq_cosim.sv rtl/rumba_seq.sv build/rtl/kit_cells.v
 	iverilog -g2012 -s rumba_seq_cosim -o $@ $^ $(KIT_VERILOG)/sg13g2_udp.v

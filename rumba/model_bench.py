@@ -449,8 +449,8 @@ def with_transfer(fit):
     return f"{{dc = {dc:.7g}, zeros = [{zeros}], poles = [{poles}]}}"
 
 
-def parameter_text(corner, temperature, passives, wires, adc, dvccs):
-    lines = [f"# rumba-biquad model at {corner}, fitted from block runs by rumba.model_bench",
+def parameter_text(where, temperature, passives, wires, adc, dvccs):
+    lines = [f"# rumba-biquad model at {where}, fitted from block runs by rumba.model_bench",
              "# A transfer is dc·(1 + s/2πz)/(1 + s/2πp) over its zeros z and poles p, in Hz and negative in the",
              "# right half-plane. A noise density is white·sqrt(1 + corner/f).",
              "",
@@ -499,9 +499,9 @@ def parameter_text(corner, temperature, passives, wires, adc, dvccs):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     root = Path.cwd()
-    corner, temperature = os.environ.get("SIGNOFF_CORNER"), os.environ.get("SIGNOFF_TEMP")
-    if corner is None or temperature is None:
-        print("error: model: SIGNOFF_CORNER and SIGNOFF_TEMP must be set", file=sys.stderr)
+    corner, supply, temperature = (os.environ.get(f"SIGNOFF_{name}") for name in ("CORNER", "VDD", "TEMP"))
+    if corner is None or supply is None or temperature is None:
+        print("error: model: SIGNOFF_CORNER, SIGNOFF_VDD and SIGNOFF_TEMP must be set", file=sys.stderr)
         return 1
     try:
         temperature = float(temperature)
@@ -516,10 +516,11 @@ def main():
             list(pool.map(lambda deck: simulate(folder, *deck), decks.items()))
 
         dvccs = {name: noise_figures(folder, name, dvcc_figures(folder, name), passives["r"]) for name in DVCCS}
-        text = parameter_text(corner, temperature, passives, wire_loads(root / "cells" / "rumba_biquad.spice"),
-                              adc_load(root / "benches" / "fixtures.inc"), dvccs)
+        wires = wire_loads(root / "cells" / "rumba_biquad.spice")
+        adc = adc_load(root / "benches" / "fixtures.inc")
         path = folder / "model_params.toml"
-        path.write_text(text)
+        path.write_text(parameter_text(f"{corner}, {supply} V, {temperature:g} C", temperature, passives, wires, adc,
+                                       dvccs))
         predicted = model.figures(model.load(path))
         transistors = circuit_response(folder)
     except (OSError, ValueError, BenchError) as error:
