@@ -200,6 +200,28 @@ ground and coupling together:
   a 0.15 mV tail at VOUT, so a 1 uA input settled 1.81 us after PD fell, 0.79 us after READY (wake at tt).
   The input pair is now 16u/0.5u, and both inputs settle in 0.79 us at tt.
 
+## Model
+
+The model's f0 met the 3% row at its first run at every corner, so no attempt at it failed. The failures
+below were met while building the model bench.
+
+- **The model read 335 uVrms of output noise at tt, against 276 uVrms from the noise bench.** Both come
+  from the extracted DVCCs, the first from an uncommitted version of the model bench. Each Z
+  output's noise went into the model as its own, but the X device and its PMOS source sit inside the
+  follower loop, so every Z output copies their noise. Z1+ (into node A) and Z2+ (into VOUT) reach the
+  output with opposite signs in the passband, and the transistors cancel that part. The bench now also
+  runs .noise on the sum of Z1+ and Z2+, takes the noise they share as a noise current at X, and the
+  model reads 287 uVrms (model bench at tt on commit 043cc5c).
+- **A .spiceinit in the bench's own folder hid signoff's.** ngspice read ours first, the OSDI models were
+  never loaded, and every rppd failed with "Unable to find definition of model". The bench writes none,
+  and signoff's (which also sets num_threads=1) is used.
+- **wrdata wrote one column where two currents were asked for.** `wrdata file -i(va) -i(vb)` is read as
+  the one expression -i(va) - i(vb). The decks write each current with its own sign, and the script
+  negates it.
+- **The first known-answer tests of the fits passed a capacitance 5 fF off.** pytest.approx adds an
+  absolute tolerance of 1e-12, which is larger than any capacitance here. Every comparison in the model's
+  tests now sets abs=0.
+
 ## Benches
 
 - **The operating point of the power-down state did not converge with the sequencer in d_cosim.**
