@@ -1,5 +1,4 @@
-"""Command bench `model`: fits the model's parameters from block runs at the corner that signoff sets, and
-compares the model's f0 with the whole circuit's."""
+"""Command bench `model`: the model fitted from block runs at signoff's corner, against the whole circuit."""
 
 import os
 import re
