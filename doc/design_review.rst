@@ -29,8 +29,9 @@ changed the plan before the first cut, unless its row says otherwise.
        so standby reaches 3.7 uA.
      - blocks standby_current
      - The sequencer's clock passes the kit's latch clock gate, closed while PD is high.
-     - The standby bench runs the sequencer in d_cosim, where the gate's current cannot show. The gate-level
-       standby run is not built yet and stands in the pending list.
+     - standby bench at ff_hot, row standby_current, with the sequencer as routed by the stock flow and
+       typed out as the kit's transistor cells (flow/spice_netlist.py) and CLK running at 10 MHz. The
+       bench prints its figure only while the logic sits in reset with its gated clock still.
    * - R3
      - A Z- output takes its quiescent current from the other bias line, so the two lines' noise reaches
        node B unmatched: 341 uVrms at VOUT from that term alone.
@@ -46,7 +47,8 @@ changed the plan before the first cut, unless its row says otherwise.
      - The model without node capacitances misses the transistors' f0 by 5.9%.
      - blocks model_f0
      - The model carries the node capacitances and each DVCC's complex current transfer.
-     - The model is not built yet and stands in the pending list.
+     - model bench at every corner (row model_f0). Node A, node B and VOUT each carry their measured
+       loads, and each DVCC its fitted alpha(s), beta_k(s), R_X and C_X.
    * - R6
      - The active budget was quiescent only. At a 50 uA input, 1.18 to 1.23 mA.
      - risks active_current
@@ -139,7 +141,8 @@ checked in the kit's PCell code, and the spread of L5 against a 30-sample run of
      - blocks model_f0
      - R1 to R3 and C1, C2 measured on kit devices at the same corner, the sensor and ADC loads from the
        fixture, and the error printed as a magnitude.
-     - The model is not built yet and stands in the pending list.
+     - model bench at every corner (row model_f0), which measures one rppd and one cap_cmim at the
+       corner; make sweep over temperature and supply, recorded in "The model over temperature and supply"
    * - L4
      - The DVCC block benches run at mid-scale, so the crossings cannot show headroom. At ss, 3.0 V, 125 C
        with slow passives, node A reaches 2.26 V on the wake overshoot, the Z1+ cascode keeps about 0.14 V
