@@ -5,7 +5,7 @@ current-output sensor and the ADC of an automotive sensor-interface chip. It has
 Q = 1 and a passband gain of -10 kOhm, runs from 3.0 to 3.6 V over -40 to 125 C, and powers down between
 samples. The filter is the two-DVCC mixed-mode biquad of "Mixed-mode biquadratic filter using two DVCCs,
 two grounded capacitors and three grounded resistors" (Section II, transimpedance responses), with the
-sensor current entering the Iin3 node.
+sensor current entering the Iin3 node. Its datasheet is doc/datasheet.md.
 
 ## How it works
 
@@ -76,26 +76,31 @@ because VOUT has the 10 kOhm output impedance of R3.
 
 ## Results
 
-All figures below come from one run of .ci/run on a clean clone at commit e4bd3f9, which ran
+All figures below come from one run of .ci/run on a clean clone at commit f3cf88b, which ran
 `signoff run` on signoff/rumba_biquad.toml, signoff/dvcc1.toml and signoff/dvcc2.toml. DVCC1 and DVCC2
 were simulated as extracted from their drawn layouts (capacitance only), and the other blocks (bias,
-mid-rail, hold, level shifters) as schematics with the top level's estimated wire loads. The whole
-circuit's verdict was SIGNOFF OPEN: every row below is met except the stretch rows marked, and what is
-still open is listed in signoff/pending. Both DVCC configurations read SIGNOFF PASS.
+mid-rail, hold, level shifters) as schematics with the top level's estimated wire loads. signoff's own
+table calls these rows "met on the schematic", since the top level is a schematic. All three
+configurations read SIGNOFF PASS, and the four planted faults were caught (two in circuits, one in
+the layout, one in the logic). The only item
+then left in signoff/pending was this datasheet, which the run's figures fill. doc/datasheet.md gives the
+full table with minimum, typical and maximum, and the curves.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| f0 | 3.582 to 4.378 MHz at tt | 3.775 | | | ac |
+| f0 | 3.582 to 4.378 MHz at tt | 3.775 | 3.153 | 4.565 | ac |
 | Q | 0.85 to 1.15 | 0.971 | 0.952 | 1.003 | ac |
 | Q, 30 mismatch samples at each corner | 0.85 to 1.15 | 0.942 to 1.004 | 0.928 to 0.986 | 0.970 to 1.035 | ac |
-| passband gain | 9.5 to 10.5 kOhm at tt | 9.91 | | | ac |
+| passband gain | 9.5 to 10.5 kOhm at tt | 9.91 | 10.75 | 9.12 | ac |
 | settled DC gain after wake-up | 8.5 to 11.5 kOhm | 9.89 | 10.74 | 9.11 | wake |
+| model f0 against the transistors' | at most 3% | 0.024 | 0.207 | 0.101 | model |
+| model f0 and Q | (model) | 3.776, 0.968 | 3.159, 0.959 | 4.570, 0.988 | model |
 | wake-up, larger of 1 uA and 50 uA | 2 us (stretch 1 us) | 0.80 | 0.87 | 0.73 | wake |
 | READY after VOUT settled | at least 0 us | 0.229 | 0.153 | 0.295 | wake |
 | READY after VOUT settled at ss, 3.0 V, 125 C | at least 0 us (our own) | | 0.143 | | wake |
 | READY after VOUT settled, first wake after supply-up | at least 0 us | | 0.164 | | powerup |
-| active supply current, 50 uA input | 1.2 mA at tt | 0.749 | | | wake |
-| standby current | 3 uA at ff_hot | | | 0.947 | standby |
+| active supply current, 50 uA input | 1.2 mA at tt | 0.749 | 0.740 | 0.757 | wake |
+| standby current, sequencer as kit cells, CLK running | 3 uA at ff_hot | | | 2.29 | standby |
 | output noise, 10 kHz to 10 MHz | 300 uVrms | 276 | 287 | 271 | noise |
 | THD, 500 kHz, 0.5 Vpp | -45 dB | -51.5 | -48.8 | -54.1 | thd |
 | output offset, 30 mismatch samples | +-30 mV (stretch) | -28.8 to 36.1 (missed) | | | offset |
@@ -109,10 +114,19 @@ still open is listed in signoff/pending. Both DVCC configurations read SIGNOFF P
 | DVCC1 follower loop, cell alone | 60 deg (our own) | 83.1 | 77.3 | 86.5 | dvcc1_alone |
 | DVCC2 follower loop, cell alone | 60 deg (our own) | 72.0 | 66.5 | 77.6 | dvcc2_alone |
 
+| Sequencer figure | Limit | Value | Bench |
+|---|---|---|---|
+| testbench failures | 0 | 0 | seq_bench |
+| unknown outputs after PD | 0 | 0 | seq_reset |
+| worst setup slack, slow and fast Liberty, 5% derate | at least 0 ns | 8.82 ns | seq_flow |
+| worst hold slack, slow and fast Liberty, 5% derate | at least 0 ns | 0.107 ns | seq_flow |
+| routing DRC and antenna violations | 0 | 0 (51 cells) | seq_flow |
+
 The loop margins are read by Middlebrook's double injection at the break, in the whole circuit except
-for the two rows on the cells alone. Drawing the DVCCs raised the output noise and widened the untrimmed
-offset spread, and "Design failures" (Drawn DVCCs) gives the causes. The runs at the crossings of the
-specification's ranges are in "Crossings of the specification's ranges". The model's f0 and the sequencer's bench, reset test and flow are not built yet.
+for the two rows on the cells alone. The standby current rose from 0.947 uA, with the sequencer in
+d_cosim, to 2.29 uA with the routed sequencer as kit cells, and "Design failures" (Sequencer and level shifter) gives
+the split. The runs at the crossings of the specification's ranges are in "Crossings of the
+specification's ranges".
 
 ## Layout
 
@@ -142,6 +156,51 @@ layout/plot.py (`make plots`) from the drawn GDS.
 ![DVCC1 layout](doc/dvcc1_layout.png)
 ![DVCC2 layout](doc/dvcc2_layout.png)
 
+## Model
+
+rumba/model.py predicts f0, Q and output noise from the blocks. Each DVCC is written as
+v_X = α(s)·v_Y - R_X·i_X and i_Zk = β_k(s)·i_X, where i_X is the whole X-stage current (into R, the X
+node's own capacitance C_X and the wiring), and each Z output has its own r_Z and C_Z. The model solves
+the two node equations with the node capacitances
+
+    node A:  I + β11·i_X1 = vA·(s·(C1 + C_A) + G_A)
+    node B:  -β13·i_X1 - β21·i_X2 = vB·(s·(C2 + C_B) + G_B)
+    vOUT = β12·i_X1 / (G3 + s·(C_O + C_ADC))
+
+on the ac bench's frequency grid and reads f0 and Q with the same pole-pair fit as the transistors. Its
+noise is the thermal noise of R1 to R3 and each DVCC's input voltage noise and Z-output current noise,
+carried through the same network from 10 kHz to 10 MHz.
+
+The command bench `model` fits every parameter at the corner it runs at. It simulates each DVCC (AC and
+.noise, on the real bias cell with the Z outputs held at their node levels), one rppd of the drawn size,
+one 51.6 um cap_cmim and the hold cell with the sensor behind it, all through signoff's header and
+netlist, so that the DVCCs enter extracted. It writes the fitted parameters to model_params.toml in its
+run folder, simulates the whole circuit's AC response and prints f0_error_pct, the magnitude of
+f0_model/f0 - 1 in percent, with the model's f0, Q and noise beside it. For a what-if, edit a parameter
+file and run the model alone:
+
+    python3 -m rumba.model doc/model/tt.toml
+
+doc/model/ holds the parameters that the CI run of the results above fitted at each corner. `make sweep` runs the model
+bench over temperature and supply outside CI and writes "The model over temperature and supply".
+
+## Sequencer
+
+rtl/rumba_seq.sv is the power sequencer. Its self-checking testbench (tb/rumba_seq_tb.sv) compares the RTL on
+every clock and PD edge with a cycle model of its own, through PD pulses of every length from 1 to 1,500 ns
+at six phases against CLK, PD rising in each of the 12 states at every 1 ns phase, and 156 stops and
+restarts of CLK while awake. The reset test (tb/rumba_seq_reset_tb.sv) starts five copies with every flop
+unknown and counts unknown output bits after PD rises. Both run in Icarus through `make seq-bench` and
+`make seq-reset`.
+
+flow/run.sh takes the sequencer through the stock OpenROAD flow on sg13g2_stdcell with the slow
+(1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners and a 5% derate, retimes the routed design at
+both corners and prints the worst setup and hold slack and the routing and antenna violations.
+flow/spice_netlist.py types the routed netlist out as the kit's sg13g2 cells in SPICE
+(build/flow/rumba_seq.spice, from `make seq-netlist`), and the standby bench runs that netlist with CLK
+running, so the clock gate and the leakage of every cell count in the standby current. The wake and
+power-up benches keep the RTL in d_cosim.
+
 ## Getting started
 
 Two commands set up a fresh machine with the PDK under PDK_ROOT, ngspice, Icarus Verilog and `signoff`.
@@ -158,13 +217,15 @@ build/signoff/rumba_biquad.sim.BENCH/spec/table.md.
 
 The project needs `signoff`, the sign-off tool of this workplace, which judges what the project built against
 the specification's locked limits (signoff/rumba_biquad.limits.toml, included by signoff/rumba_biquad.toml).
-`signoff run signoff/rumba_biquad.toml` runs every bench at tt, ss_cold and ff_hot, the mismatch samples
-and the planted faults. Its last line is the verdict, and only SIGNOFF PASS is signed off. Until every part
-of the specification is built, the verdict is SIGNOFF OPEN at best, and every open item stands in
-signoff/pending with its reason. CI (.ci/run) builds the sequencer model and both DVCC layouts, runs our own rule
-script and the tests, runs `signoff run` on each configuration in signoff/ (the whole circuit, DVCC1 and
-DVCC2) and prints signoff/pending. The crossings of the specification's ranges are run outside CI by
-`make crossings`, which writes doc/crossings.md.
+`signoff run signoff/rumba_biquad.toml` runs every bench at tt, ss_cold and ff_hot, the mismatch samples,
+the model bench, the sequencer's testbench, reset test and flow, and the planted faults. Its last line is
+the verdict, and only SIGNOFF PASS is signed off. Anything still open stands in signoff/pending with its
+reason. CI (.ci/run) builds the sequencer model, both DVCC layouts and the sequencer's gate-level
+netlist (`make seq-netlist`, which runs the stock flow once), runs our own rule script and the tests,
+runs `signoff run` on each configuration in signoff/ (the whole circuit, DVCC1 and DVCC2) and prints
+signoff/pending. Three records are too long for CI and are run by make targets, with their results
+committed: `make crossings` (doc/crossings.md), `make sweep` (doc/sweep.md) and `make stopband` (the
+stopband floor in the datasheet's application notes).
 
 ## Repository
 
@@ -172,11 +233,15 @@ DVCC2) and prints signoff/pending. The crossings of the specification's ranges a
 |---|---|
 | cells/ | the SPICE subcircuits, one block a file |
 | rtl/ | the sequencer and its d_cosim top |
+| tb/ | the sequencer's self-checking testbench and its reset test |
+| flow/ | the sequencer's stock-flow configuration, its run script, report reader and SPICE netlist writer |
 | benches/ | ngspice testbenches and their shared fixtures |
-| rumba/ | measurement code used by the benches' post scripts |
+| rumba/ | measurement code used by the benches' post scripts, the model, its bench and the datasheet plots |
 | sizing/ | gm/ID tables of sg13_hv_nmos and sg13_hv_pmos, and their generator |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
 | layout/ | the DVCC layout script, its picture generator and our own rule script |
 | crossings/ | the crossing corners, their runner and their report generator |
-| tests/ | tests of the measurement code and the rule script, their inputs, and the planted faults |
-| doc/ | design review, design failures, the crossings report and the layout pictures |
+| sweep/ | the model sweep's runner and report generator |
+| studies/ | the configuration of the stopband run |
+| tests/ | tests of the measurement code, the model, the flow scripts and the rule script, their inputs, and the planted faults |
+| doc/ | datasheet, design review, design failures, the crossings and sweep reports, fitted model parameters and the pictures |
