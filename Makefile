@@ -38,8 +38,8 @@ gmid:
 # Block benches at the crossings of the specification's ranges, once and outside CI, into doc/crossings.md
 .PHONY: crossings
 crossings: cosim gds
-	python3 crossings/run.py
-	python3 crossings/report.py
+	PYTHONPATH=. python3 crossings/run.py
+	PYTHONPATH=. python3 crossings/report.py
 
 # Sequencer testbench and reset test in Icarus, each printing its figure line. SEQ_OUT takes the
 # build, and signoff points it at its own run folder.
@@ -73,8 +73,8 @@ build/flow/rumba_seq.spice: $(FLOW_SOURCES)
 # The model over temperature and supply from block runs at each point, once and outside CI, into doc/sweep.md
 .PHONY: sweep
 sweep: gds
-	python3 sweep/run.py
-	python3 sweep/report.py
+	PYTHONPATH=. python3 sweep/run.py
+	PYTHONPATH=. python3 sweep/report.py
 
 # Sequencer for d_cosim
 build/rtl/rumba_seq.vvp: rtl/rumba_seq_cosim.sv rtl/rumba_seq.sv build/rtl/kit_cells.v

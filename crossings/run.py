@@ -1,13 +1,13 @@
 """Block benches at the crossings of the specification's ranges, three signoff runs at a time."""
 
 import json
-import os
 import shutil
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+from rumba.batch import git, logged_run
 
 CONFIG = "crossings/crossings.toml"
 OUT = Path("build/crossings")
@@ -28,25 +28,12 @@ def planned_runs():
     return runs
 
 
-def git(*arguments):
-    return subprocess.run(["git", *arguments], capture_output=True, text=True, check=True).stdout.strip()
-
-
 def run(crossing, bench):
     folder = OUT / crossing
     command = ["signoff", "sim", CONFIG, bench, "--corner", crossing, "-j", "1", "--out", str(folder / bench)]
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    start = time.monotonic()
-    with open(folder / f"{bench}.log", "w") as log:
-        try:
-            code = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT, env=environment).returncode
-        except OSError as error:
-            log.write(f"cannot start signoff: {error}\n")
-            code = None
-    record = {"crossing": crossing, "bench": bench, "command": " ".join(command), "exit_code": code,
-              "seconds": round(time.monotonic() - start, 1)}
-    (folder / f"{bench}.json").write_text(json.dumps(record, indent=1) + "\n")
-    print(f"{crossing} {bench}: exit {code}, {record['seconds']} s", flush=True)
+    record = logged_run(command, folder / f"{bench}.log", folder / f"{bench}.json",
+                        {"crossing": crossing, "bench": bench})
+    print(f"{crossing} {bench}: exit {record['exit_code']}, {record['seconds']} s", flush=True)
 
 
 def main():

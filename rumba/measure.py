@@ -86,6 +86,17 @@ def passband_gain(freq, response, f0):
 
 # Harmonic distortion from a transient
 
+def periodic_spectrum(time, signal, frequency, periods, samples_per_period=256):
+    """Magnitude spectrum of the last whole `periods`, in bins of frequency/periods, on a uniform grid."""
+    span = periods / frequency
+    start = time[-1] - span
+    if start < time[0]:
+        raise MeasureError(f"the record is shorter than {periods} periods")
+    count = int(periods * samples_per_period)
+    grid = start + np.arange(count) * span / count
+    return np.abs(np.fft.rfft(np.interp(grid, time, signal))) / count
+
+
 def thd_db(time, signal, frequency, periods, harmonics=9, samples_per_period=256):
     """THD of the last whole `periods` of a transient, from an FFT on a uniform grid."""
     time, signal = _clean(time, signal)
@@ -95,13 +106,7 @@ def thd_db(time, signal, frequency, periods, harmonics=9, samples_per_period=256
         raise MeasureError("the window must be a whole number of periods")
     if harmonics + 1 >= samples_per_period // 2:
         raise MeasureError("too few samples per period for the harmonics asked for")
-    span = periods / frequency
-    start = time[-1] - span
-    if start < time[0]:
-        raise MeasureError(f"the record is shorter than {periods} periods")
-    count = int(periods * samples_per_period)
-    grid = start + np.arange(count) * span / count
-    spectrum = np.abs(np.fft.rfft(np.interp(grid, time, signal))) / count
+    spectrum = periodic_spectrum(time, signal, frequency, periods, samples_per_period)
     fundamental = spectrum[periods]
     if fundamental == 0:
         raise MeasureError("no signal at the fundamental")

@@ -11,7 +11,7 @@ import numpy as np
 
 from rumba import model
 from rumba.measure import MeasureError, fit_noise, fit_transfer
-from rumba.post import ac as circuit_response
+from rumba.post import ac as circuit_response, columns
 
 F_MEASURE = 3.98e6
 BLOCK_SWEEP = "dec 20 10k 1g"
@@ -256,18 +256,13 @@ def simulate(folder, name, text):
 
 def table(path, vectors, complex_data=True):
     """The frequency and each vector of an ngspice wrdata file written with wr_singlescale."""
-    if not path.exists():
-        raise MeasureError(f"{path.name} is missing")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise MeasureError(f"{path.name} is not a table of numbers: {error}") from None
-    width = 1 + vectors * (2 if complex_data else 1)
-    if data.shape[0] == 0 or data.shape[1] != width or not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path.name} has {data.shape[1]} columns, not {width} finite numbers")
+    # A single-frequency AC run writes one row
+    data = columns(path, 1 + vectors * (2 if complex_data else 1), least_rows=1)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path.name} holds a number that is not finite")
     if not complex_data:
-        return data[:, 0], *data[:, 1:].T
-    return data[:, 0], *(data[:, 1::2] + 1j * data[:, 2::2]).T
+        return data[0], *data[1:]
+    return data[0], *(data[1::2] + 1j * data[2::2])
 
 
 def printed_value(path, name):

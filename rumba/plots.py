@@ -11,7 +11,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from rumba.measure import MeasureError  # noqa: E402
+from rumba.measure import MeasureError, periodic_spectrum  # noqa: E402
 from rumba.post import THD_FREQUENCY, THD_PERIODS, WAKE_CASES, columns, pd_fall  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
@@ -72,12 +72,8 @@ def wake(spec, label, out, corner="tt"):
 
 def thd_spectrum(spec, label, out, corner="ss_cold"):
     time, signal = columns(spec / "thd" / corner / "thd.txt", 2)
-    samples_per_period = 256
-    span = THD_PERIODS / THD_FREQUENCY
-    count = THD_PERIODS * samples_per_period
-    grid = time[-1] - span + np.arange(count) * span / count
-    spectrum = np.abs(np.fft.rfft(np.interp(grid, time, signal))) / count
-    freq = np.arange(len(spectrum)) / span
+    spectrum = periodic_spectrum(time, signal, THD_FREQUENCY, THD_PERIODS)
+    freq = np.arange(len(spectrum)) * THD_FREQUENCY / THD_PERIODS
     level = 20 * np.log10(np.maximum(spectrum / spectrum[THD_PERIODS], 1e-12))
     figure, axes = new_figure()
     keep = (freq > 0) & (freq <= 12 * THD_FREQUENCY)
@@ -129,6 +125,7 @@ def main(arguments=None):
     parser.add_argument("--out", type=Path, default=Path("doc"))
     options = parser.parse_args(arguments)
     spec = options.run / "spec"
+    options.out.mkdir(parents=True, exist_ok=True)
     try:
         response(spec, options.label, options.out)
         wake(spec, options.label, options.out)

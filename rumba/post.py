@@ -16,7 +16,7 @@ THD_PERIODS = 4
 WAKE_CASES = {"50u": 50e-6, "1u": 1e-6}
 
 
-def columns(path, count):
+def columns(path, count, least_rows=2):
     """The numeric columns of an ngspice wrdata file, which must have exactly `count` of them."""
     if not path.exists():
         raise MeasureError(f"{path.name} is missing")
@@ -24,7 +24,7 @@ def columns(path, count):
         data = np.loadtxt(path, ndmin=2)
     except ValueError as error:
         raise MeasureError(f"{path.name} is not a table of numbers: {error}") from None
-    if data.shape[0] < 2 or data.shape[1] != count:
+    if data.shape[0] < least_rows or data.shape[1] != count:
         raise MeasureError(f"{path.name} has {data.shape[1]} columns and {data.shape[0]} rows, not {count} columns")
     return data.T
 

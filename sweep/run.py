@@ -2,11 +2,12 @@
 
 import json
 import shutil
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+from rumba.batch import git, logged_run
 
 CONFIG = "signoff/rumba_biquad.toml"
 OUT = Path("build/sweep")
@@ -22,25 +23,12 @@ def planned_points():
     return points
 
 
-def git(*arguments):
-    return subprocess.run(["git", *arguments], capture_output=True, text=True, check=True).stdout.strip()
-
-
 def run(name, setting):
     command = ["signoff", "sim", CONFIG, "model", "--corner", "tt", "--at", setting, "-j", "1",
                "--out", str(OUT / name)]
-    start = time.monotonic()
-    with open(OUT / f"{name}.log", "w") as log:
-        try:
-            code = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT).returncode
-        except OSError as error:
-            log.write(f"cannot start signoff: {error}\n")
-            code = None
-    record = {"point": name, "setting": setting, "command": " ".join(command), "exit_code": code,
-              "seconds": round(time.monotonic() - start, 1)}
-    (OUT / f"{name}.json").write_text(json.dumps(record, indent=1) + "\n")
-    print(f"{name}: exit {code}, {record['seconds']} s", flush=True)
-    return code
+    record = logged_run(command, OUT / f"{name}.log", OUT / f"{name}.json", {"point": name, "setting": setting})
+    print(f"{name}: exit {record['exit_code']}, {record['seconds']} s", flush=True)
+    return record["exit_code"]
 
 
 def main():

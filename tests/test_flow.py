@@ -106,8 +106,10 @@ def test_ports_can_be_put_in_another_order_but_not_renamed():
 
 
 def test_a_cell_missing_from_the_kit_fails():
+    text = case("flow_tiny.v").replace("sg13g2_inv_1 output1", "sg13g2_buf_16 output1")
+    assert "sg13g2_buf_16" in text
     with pytest.raises(spice_netlist.NetlistError, match="sg13g2_buf_16"):
-        typed("flow_tiny_unknown_cell.v")
+        spice_netlist.type_netlist(text, case("flow_kit.spice"), "flow_tiny.v")
 
 
 def test_script_exits_non_zero_on_a_garbled_netlist(tmp_path, capsys):
