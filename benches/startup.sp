@@ -52,21 +52,37 @@ Vppo pp 0 {vdd/2}
 .control
 tran 0.5n 2.5u
 
-* every branch within 2% of its value at the end of the run
+* Every branch within 2% of its final value, from EN until PRE falls; the release of PRE
+* disturbs the lines again, and that is read on its own after the edge
 let worst = 0
+let kick = 0
+let recover = 0
+let before_pre = time lt 400n
+let after_pre = time ge 400n
 foreach branch i(vim) i(vpn) i(vpp) i(vd1) i(vd2)
   let current = $branch
   let final = current[length(current)-1]
   let outside = abs(current - final) gt 0.02*abs(final)
-  let last = vecmax(time*outside) - 100n
+  let last = vecmax(time*outside*before_pre) - 100n
   let last_us = last*1e6
   echo "$branch settles at $&last_us us"
   if last > worst
     let worst = last
   end
+  let excursion = vecmax(abs(current - final)*after_pre)/abs(final)*100
+  if excursion > kick
+    let kick = excursion
+  end
+  let back = vecmax(time*outside*after_pre) - 400n
+  if back > recover
+    let recover = back
+  end
 end
 let t_start = worst*1e6
+let pre_settle = recover*1e6
 echo "t_start_us = $&t_start"
+echo "pre_kick_pct = $&kick"
+echo "pre_settle_us = $&pre_settle"
 
 * settled currents
 let n = length(time) - 1

@@ -18,6 +18,7 @@ BLOCKS = {
     "startup": "Bias cell",
     "lshift": "Level shifter",
     "standby": "Hold switches in power-down (standby bench)",
+    "noise": "Whole circuit, output noise",
     "wake": "Whole circuit, wake-up",
     "thd": "Whole circuit, distortion",
 }
@@ -44,10 +45,13 @@ FIGURES = [
     ("dvcc2_loop", "rzfs_zn_mohm", "Z- output resistance at full scale", None),
     ("midrail_loop", "pm_deg", "loop phase margin", None),
     ("midrail_loop", "fu_mhz", "loop crossover", None),
-    ("startup", "t_start_us", "start-up time", None),
+    ("startup", "t_start_us", "start-up time, EN to PRE", None),
+    ("startup", "pre_kick_pct", "largest branch-current step at PRE's release", None),
     ("lshift", "t_delay_ns", "delay, 0.1 pF load", None),
     ("lshift", "ileak_na", "static supply current", None),
     ("standby", "ipd_ua", "supply current with PD high", None),
+    ("noise", "vn_uvrms", "output noise, 10 kHz to 10 MHz", None),
+    ("noise", "vn_bias_uvrms", "bias cell's share of the output noise", None),
     ("wake", "t_wake_us", "wake-up, larger of 1 uA and 50 uA", None),
     ("wake", "t_wake_1u_us", "wake-up at 1 uA", None),
     ("wake", "t_wake_50u_us", "wake-up at 50 uA", None),
@@ -133,13 +137,14 @@ def read_run(crossing, bench):
     if record["exit_code"] is None:
         raise ReportError(lines[0] if lines else "signoff could not be started")
 
-    prefix = f"{bench} {crossing}: "
-    summary = [line for line in lines if line.startswith(prefix)]
+    # a run at a temperature of its own names it after the corner
+    summary = [match for match in (re.match(rf"{bench} {crossing}(?: temp=\S+)?: ", line) for line in lines) if match]
     if len(summary) != 1:
         raise ReportError(f"signoff printed no figures (exit {record['exit_code']})")
-    if "=" not in summary[0]:
-        raise ReportError(summary[0][len(prefix):])
-    figures = parse_figures(summary[0], prefix)
+    line, prefix = summary[0].string, summary[0].group(0)
+    if "=" not in line[len(prefix):]:
+        raise ReportError(line[len(prefix):])
+    figures = parse_figures(line, prefix)
 
     statuses = {}
     for line in lines:
@@ -258,8 +263,8 @@ def main():
     text += [
         "The locked corners pair slow devices with slow passives, cold and low supply (ss_cold), and fast "
         "devices with fast passives, heat and high supply (ff_hot). These runs take the remaining crossings of "
-        "the specification's ranges once, outside CI, with each block's shortest bench, the wake bench at every "
-        "crossing and the thd bench at the two 3.0 V, 125 C crossings. The hold cell has no bench of its own, "
+        "the specification's ranges once, outside CI, with each block's shortest bench, the noise and wake "
+        "benches at every crossing and the thd bench at the two 3.0 V, 125 C crossings. The hold cell has no bench of its own, "
         "so the standby bench (hold switches closed) and the wake bench (their release) stand for it.",
         "",
         f"The runs were made on {made_on}, by `make crossings` with the configuration {CONFIG}, "

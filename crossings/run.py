@@ -4,6 +4,7 @@ import json
 import shutil
 import sys
 import time
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -15,7 +16,7 @@ CROSSINGS = ["slow_filter", "fast_hot_low", "slow_devices", "fast_devices", "tt_
 
 # The hold cell has no block bench. Standby is the shortest whole-circuit bench with the hold switches
 # closed, and wake runs them through release.
-BENCHES = ["dvcc1_loop", "dvcc2_loop", "midrail_loop", "startup", "lshift", "standby", "wake"]
+BENCHES = ["dvcc1_loop", "dvcc2_loop", "midrail_loop", "startup", "lshift", "standby", "noise", "wake"]
 THD_CROSSINGS = ["slow_filter", "fast_hot_low"]
 PARALLEL = 3
 
@@ -28,9 +29,17 @@ def planned_runs():
     return runs
 
 
+def temperature(crossing):
+    corners = tomllib.loads(Path(CONFIG).read_text())["corner"]
+    return next(corner["temp"] for corner in corners if corner["name"] == crossing)
+
+
 def run(crossing, bench):
     folder = OUT / crossing
     command = ["signoff", "sim", CONFIG, bench, "--corner", crossing, "-j", "1", "--out", str(folder / bench)]
+    # the noise row names three temperatures of its own, and a crossing takes only its own
+    if bench == "noise":
+        command += ["--at", f"temp={temperature(crossing)}"]
     record = logged_run(command, folder / f"{bench}.log", folder / f"{bench}.json",
                         {"crossing": crossing, "bench": bench})
     print(f"{crossing} {bench}: exit {record['exit_code']}, {record['seconds']} s", flush=True)
