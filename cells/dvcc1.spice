@@ -46,4 +46,10 @@ XMnsc ZN NC nsn VSS sg13_hv_nmos w=15u l=0.5u ng=3 as=3.6p ad=3.6p ps=21.44u pd=
 XMoff1 G ENB VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; holds the X stage and its copies off
 XMoff2 F EN VDD VDD sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; parks the flip mirror at VDD
 
+* estimated wire loads
+Cest_g G VSS 10f
+Cest_d D VSS 10f
+Cest_xs XS VSS 5f
+Cest_f F VSS 5f
+
 .ends dvcc1

@@ -36,4 +36,10 @@ XMpsc ZN PC psp VDD sg13_hv_pmos w=48u l=0.5u ng=4 as=12.72p ad=9.12p ps=74.12u 
 XMoff1 G EN VDD VDD sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; holds the X stage and its copy off
 XMoff2 F ENB VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; parks the flip mirror at VSS
 
+* estimated wire loads
+Cest_g G VSS 10f
+Cest_d D VSS 10f
+Cest_xs XS VSS 5f
+Cest_f F VSS 5f
+
 .ends dvcc2
