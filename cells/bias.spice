@@ -53,13 +53,13 @@ XMi2n tws twb VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.6
 
 * kicks, each sized for its own line
 XMk1a k1 ENB VDD VDD sg13_hv_pmos w=0.4u l=0.5u as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XMk1b NB tws k1 VDD sg13_hv_pmos w=0.4u l=2u as=0.136p ad=0.136p ps=1.48u pd=1.48u ; into NB
+XMk1b NB tws k1 VDD sg13_hv_pmos w=0.4u l=2u as=0.136p ad=0.136p ps=1.48u pd=1.48u
 XMk2a k2 ENB VDD VDD sg13_hv_pmos w=0.2u l=0.5u as=0.068p ad=0.068p ps=1.08u pd=1.08u
-XMk2b NC tws k2 VDD sg13_hv_pmos w=0.2u l=2u as=0.068p ad=0.068p ps=1.08u pd=1.08u ; into NC
+XMk2b NC tws k2 VDD sg13_hv_pmos w=0.2u l=2u as=0.068p ad=0.068p ps=1.08u pd=1.08u
 XMk3a k3 EN VSS VSS sg13_hv_nmos w=0.18u l=0.5u as=0.0612p ad=0.0612p ps=1.04u pd=1.04u
-XMk3b PB twb k3 VSS sg13_hv_nmos w=0.18u l=2u as=0.0612p ad=0.0612p ps=1.04u pd=1.04u ; out of PB
+XMk3b PB twb k3 VSS sg13_hv_nmos w=0.18u l=2u as=0.0612p ad=0.0612p ps=1.04u pd=1.04u
 XMk4a k4 EN VSS VSS sg13_hv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMk4b PC twb k4 VSS sg13_hv_nmos w=0.15u l=3u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; out of PC
+XMk4b PC twb k4 VSS sg13_hv_nmos w=0.15u l=3u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * power-down
 XMoff1 IBIAS EN VDD VDD sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; stops the upstream mirror
