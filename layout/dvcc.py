@@ -919,6 +919,16 @@ def gap(a, b):
     return math.hypot(dx, dy)
 
 
+def to_origin(top):
+    """Moves the cell so that its lower left corner is at (0, 0), where a top layout expects it."""
+    (x0, y0), _ = top.cell.bounding_box()
+    for polygon in top.cell.polygons:
+        polygon.translate(-x0, -y0)
+    for item in top.cell.references + top.cell.labels:
+        item.origin = (snap(item.origin[0] - x0), snap(item.origin[1] - y0))
+    top.pins = [(net, edge, layer, x - x0, y - y0) for net, edge, layer, x, y in top.pins]
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--cells", default=None, help="folder of the schematics (default cells/)")
@@ -931,12 +941,13 @@ def main(arguments=None):
         library = gdstk.Library(name, unit=1e-6, precision=1e-9)
         kit = Kit(library)
         top = draw(name, kit, library, options.cells)
+        to_origin(top)
         library.write_gds(str(out / f"{name}.gds"))
         (x0, y0), (x1, y1) = top.cell.bounding_box()
         print(f"wrote {out / name}.gds, {x1 - x0:.1f} x {y1 - y0:.1f} um; " + "; ".join(report(top)))
         if options.ports:
             for net, edge, layer, x, y in top.pins:
-                print(f"  {name} {net:4s} {edge:5s} {layer} x = {x - x0:.2f} y = {y - y0:.2f}")
+                print(f"  {name} {net:4s} {edge:5s} {layer} x = {x:.2f} y = {y:.2f}")
 
 
 if __name__ == "__main__":
