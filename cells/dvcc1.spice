@@ -14,7 +14,7 @@ XCc cz VSS cap_cmim w=22e-6 l=22e-6
 
 * The Z outputs also copy the current into Cx, a lead that cancels the follower's lag at f0. It is a
 * MIM part so that it tracks Cc over the corners.
-XCx X VSS cap_cmim w=5.25e-6 l=5.25e-6
+XCx X VSS cap_cmim w=5.45e-6 l=5.45e-6
 
 * X stage
 XMx xn G VSS VSS sg13_hv_nmos w=7.2u l=1.2u ng=2 as=2.448p ad=1.368p ps=15.76u pd=7.96u ; long for flicker, W/L 6 for drain headroom
@@ -45,11 +45,5 @@ XMnsc ZN NC nsn VSS sg13_hv_nmos w=15u l=0.5u ng=3 as=3.6p ad=3.6p ps=21.44u pd=
 * power-down
 XMoff1 G ENB VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMoff2 F EN VDD VDD sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-
-* estimated wire loads
-Cest_g G VSS 10f
-Cest_d D VSS 10f
-Cest_xs XS VSS 5f
-Cest_f F VSS 5f
 
 .ends dvcc1

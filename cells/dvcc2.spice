@@ -14,7 +14,7 @@ XCc VDD cz cap_cmim w=24e-6 l=24e-6 ; large for the cell alone, where X carries 
 
 * The Z output also copies the current into Cx, a lead that cancels the follower's lag at f0. It is a
 * MIM part so that it tracks Cc over the corners.
-XCx X VSS cap_cmim w=8e-6 l=8e-6
+XCx X VSS cap_cmim w=8.1e-6 l=8.1e-6
 
 * X stage
 XMx xp G VDD VDD sg13_hv_pmos w=15u l=0.9u ng=2 as=5.1p ad=2.85p ps=31.36u pd=15.76u ; L 0.9 for flicker
@@ -35,11 +35,5 @@ XMpsc ZN PC psp VDD sg13_hv_pmos w=48u l=0.5u ng=4 as=12.72p ad=9.12p ps=74.12u 
 * power-down
 XMoff1 G EN VDD VDD sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMoff2 F ENB VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-
-* estimated wire loads
-Cest_g G VSS 10f
-Cest_d D VSS 10f
-Cest_xs XS VSS 5f
-Cest_f F VSS 5f
 
 .ends dvcc2
