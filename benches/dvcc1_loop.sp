@@ -23,7 +23,7 @@ VZA za 0 {vdd/2+0.25}
 XC1 zp1 block_mid cap_cmim w=51.6u l=51.6u
 VZP2 zp2 zo dc 0 ac 0
 VZO zo 0 {vdd/2-0.25}
-CADC zp2 0 0.2p
+CADC zp2 block_mid 0.2p
 VZN zn zb dc 0 ac 0
 VZB zb 0 {vdd/2-0.25}
 XC2 zn block_mid cap_cmim w=51.6u l=51.6u

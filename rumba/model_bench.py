@@ -322,9 +322,9 @@ def wire_loads(path):
 
 def adc_load(path):
     found = [value for name, node, other, value in capacitors(path, "bench_load", "cadc_out")
-             if {node, other} == {"vout", "vss"}]
+             if {node, other} == {"vout", "vmid"}]
     if len(found) != 1:
-        raise MeasureError(f"{path.name}: bench_load has no single CADC_OUT from VOUT to VSS")
+        raise MeasureError(f"{path.name}: bench_load has no single CADC_OUT between VOUT and VMID")
     return found[0]
 
 

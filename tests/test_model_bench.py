@@ -197,8 +197,8 @@ def test_adc_load_reads_the_fixture():
     assert model_bench.adc_load(CASES / "model_wires.spice") == pytest.approx(0.2e-12, rel=1e-12, abs=0)
 
 
-def test_adc_load_between_the_outputs_is_refused(tmp_path):
-    text = (CASES / "model_wires.spice").read_text().replace("CADC_OUT VOUT VSS", "CADC_OUT VOUT VMID")
+def test_adc_load_to_ground_is_refused(tmp_path):
+    text = (CASES / "model_wires.spice").read_text().replace("CADC_OUT VOUT VMID", "CADC_OUT VOUT VSS")
     (tmp_path / "wires.spice").write_text(text)
     with pytest.raises(MeasureError, match="CADC_OUT"):
         model_bench.adc_load(tmp_path / "wires.spice")

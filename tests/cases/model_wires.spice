@@ -18,6 +18,6 @@ Cwire_a A VSS 1p
 .subckt bench_load IIN VOUT VMID VSS
 RSENSOR IIN VSS 10meg
 CSENSOR IIN VSS 0.2p
-CADC_OUT VOUT VSS 0.2p
+CADC_OUT VOUT VMID 0.2p
 CADC_MID VMID VSS 0.2p
 .ends bench_load
