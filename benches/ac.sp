@@ -1,7 +1,7 @@
 * ac: transimpedance response of rumba_biquad
 .include awake.inc
 
-Xdut iin vout vmid ibias en pre vdd vddd 0 rumba_biquad
+Xdut iin vout vmid ibias en pre vddd_ok vdd vddd 0 rumba_biquad
 
 * mid-scale input with a unit AC current, so v(vout, vmid) reads in ohms
 IS 0 iin dc 25u ac 1

@@ -4,7 +4,7 @@
 
 * whole circuit at mid-scale, DVCC1's loop opened between X and XS with R2 in place
 IS 0 iin dc 25u
-Xdut iin vout vmid ibias en pre vdd vddd 0 drive sense x2 x2 vmid rumba_core
+Xdut iin vout vmid ibias en pre vddd_ok vdd vddd 0 drive sense x2 x2 vmid rumba_core
 .include middlebrook.inc
 
 * the cell on its own, Y at the node B level

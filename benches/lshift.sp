@@ -1,19 +1,37 @@
-* lshift delay and leakage
+* lshift delay and leakage, the VDDD-good detector's thresholds, and the state held without VDDD
 
 * Supplies
 VDDSRC vdd_src 0 {vdd}
 RVDD vdd_src vdd 1
 VDDDSRC vddd_src 0 {vddd}
 RVDDD vddd_src vddd 1
+VDET vdd_detector 0 {vdd}
 
 * Drive through a kit buffer
-VIN in_src 0 pulse(0 {vddd} 100n 1n 1n 200n 1u)
+VIN in_src 0 pwl(0 0 100n 0 101n {vddd} 301n {vddd} 302n 0)
 RIN in_src in 1k
 XDRIVE a in vddd 0 sg13g2_buf_1
 
-XDUT a y yb vddd vdd 0 lshift
+XGOOD good goodb goodl vddd vdd_detector 0 vgood
+XDUT a y yb good goodb 0 vddd vdd 0 lshift
 CY y 0 0.1p
 CYB yb 0 0.1p
+CGOODL goodl 0 10f
+
+* VDDD absent
+* EN's shifter and PRE's, on a VDD of their own
+VABSENT vdd_absent 0 {vdd}
+XGOODOFF good_off goodb_off goodl_off 0 vdd_absent 0 vgood
+XHELDLOW 0 y_low yb_low good_off goodb_off 0 0 vdd_absent 0 lshift
+XHELDHIGH 0 y_high yb_high good_off 0 goodb_off 0 vdd_absent 0 lshift
+CYLOW y_low 0 0.1p
+CYHIGH y_high 0 0.1p
+
+* Detector thresholds
+* VDDD ramps over 100 us each way, slow against the detector.
+VRAMP vddd_ramp 0 pwl(0 0 500n 0 100.5u {vddd} 110u {vddd} 210u 0)
+VRAMPVDD vdd_ramp 0 {vdd}
+XGOODRAMP good_ramp goodb_ramp goodl_ramp vddd_ramp vdd_ramp 0 vgood
 
 .csparam half_in={vddd/2}
 .csparam half_out={vdd/2}
@@ -35,8 +53,32 @@ meas tran i_high avg i(VDDSRC) from=250n to=295n
 meas tran i_low avg i(VDDSRC) from=450n to=495n
 let ileak_na = -1e9 * min(i_high, i_low)
 
+* Detector current with VDDD present and absent
+meas tran i_present avg i(VDET) from=250n to=495n
+meas tran i_absent avg i(VABSENT) from=250n to=495n
+let idetector_na = -1e9 * i_present
+let iabsent_na = -1e9 * i_absent
+
+* Held state
+meas tran low_max max v(y_low) from=250n to=495n
+meas tran high_min min v(y_high) from=250n to=495n
+meas tran goodl_min min v(goodl) from=250n to=495n
+let held_low_v = low_max
+let held_high_v = high_min
+let goodl_v = goodl_min
+
 print t_delay_ns
 print ileak_na
+print idetector_na
+print iabsent_na
+print held_low_v
+print held_high_v
+print goodl_v
+
+* Thresholds
+tran 10n 210u 0 50n
+meas tran vddd_on_v find v(vddd_ramp) when v(good_ramp)=$&half_out rise=1
+meas tran vddd_off_v find v(vddd_ramp) when v(good_ramp)=$&half_out fall=1
 .endc
 
 .end

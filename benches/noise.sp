@@ -1,7 +1,7 @@
 * noise: output noise of rumba_biquad from 10 kHz to 10 MHz, from .noise
 .include awake.inc
 
-Xdut iin vout vmid ibias en pre vdd vddd 0 rumba_biquad
+Xdut iin vout vmid ibias en pre vddd_ok vdd vddd 0 rumba_biquad
 
 IS 0 iin dc 25u ac 1
 

@@ -1,7 +1,7 @@
 * offset: output offset of rumba_biquad at zero input
 .include awake.inc
 
-Xdut iin vout vmid ibias en pre vdd vddd 0 rumba_biquad
+Xdut iin vout vmid ibias en pre vddd_ok vdd vddd 0 rumba_biquad
 
 IS 0 iin dc 0
 

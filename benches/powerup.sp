@@ -18,7 +18,7 @@ XBUFPD pd pd_source vddd 0 sg13g2_buf_1
 IS 0 iin dc 1u
 Xmirror ibias vmirror vref 0 bench_bias_mirror
 Xload iin vout vmid 0 bench_load
-Xdut iin vout vmid ibias en_l pre_l vdd vddd 0 rumba_biquad
+Xdut iin vout vmid ibias en_l pre_l vddd_ok vdd vddd 0 rumba_biquad
 
 .control
 set wr_singlescale

@@ -12,7 +12,7 @@ VMIRROR vmirror 0 {vdd}
 IS 0 iin dc 50u
 Xmirror ibias vmirror vref 0 bench_bias_mirror
 Xload iin vout vmid 0 bench_load
-Xdut iin vout vmid ibias en_l pre_l vdd vddd 0 rumba_biquad
+Xdut iin vout vmid ibias en_l pre_l vddd_ok vdd vddd 0 rumba_biquad
 
 * Sequencer
 * The routed netlist as the kit's cells, on the macro's own VDDD, so that its clock gate and

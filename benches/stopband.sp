@@ -1,7 +1,7 @@
 * stopband: response to 1 GHz, and with VMID or node B held, to find the path that sets the floor
 .include awake.inc
 
-Xdut iin vout vmid ibias en pre vdd vddd 0 rumba_biquad
+Xdut iin vout vmid ibias en pre vddd_ok vdd vddd 0 rumba_biquad
 IS 0 iin dc 25u ac 1
 
 * Diagnostic capacitors, 1 aF (open) in the first run. A 10 nF capacitor then holds VMID at AC ground

@@ -1,7 +1,7 @@
 * thd: 500 kHz input of 25 uA +- 25 uA, 0.5 Vpp at VOUT
 .include awake.inc
 
-Xdut iin vout vmid ibias en pre vdd vddd 0 rumba_biquad
+Xdut iin vout vmid ibias en pre vddd_ok vdd vddd 0 rumba_biquad
 
 IS 0 iin dc 25u sin(25u 25u 500k)
 

@@ -2,11 +2,14 @@
 
 * The core brings out the two ends of each follower loop (X and XS of both DVCCs, VMID and FB of the
 * mid-rail buffer) so that a loop bench can open one of them; rumba_biquad below closes all three.
-.subckt rumba_core IIN VOUT VMID IBIAS EN PRE VDD VDDD VSS X1 XS1 X2 XS2 FB
+.subckt rumba_core IIN VOUT VMID IBIAS EN PRE VDDD_OK VDD VDDD VSS X1 XS1 X2 XS2 FB
 
-* level shifters for the sequencer outputs
-Xshift_en EN enh enb VDDD VDD VSS lshift
-Xshift_pre PRE preh preb VDDD VDD VSS lshift
+* VDDD-good detector, which also resets the sequencer
+Xgood good goodb VDDD_OK VDDD VDD VSS vgood
+
+* level shifters for the sequencer outputs, held at EN low and PRE high while VDDD is not good
+Xshift_en EN enh enb good goodb VSS VDDD VDD VSS lshift
+Xshift_pre PRE preh preb good VSS goodb VDDD VDD VSS lshift
 
 * bias tree, mid-rail, hold switches
 Xbias IBIAS imid pb pc nb nc enh enb preh preb VDD VSS bias
@@ -35,6 +38,6 @@ Cwire_mid VMID VSS 60f
 Cwire_iin IIN VSS 20f
 .ends rumba_core
 
-.subckt rumba_biquad IIN VOUT VMID IBIAS EN PRE VDD VDDD VSS
-Xcore IIN VOUT VMID IBIAS EN PRE VDD VDDD VSS x1 x1 x2 x2 VMID rumba_core
+.subckt rumba_biquad IIN VOUT VMID IBIAS EN PRE VDDD_OK VDD VDDD VSS
+Xcore IIN VOUT VMID IBIAS EN PRE VDDD_OK VDD VDDD VSS x1 x1 x2 x2 VMID rumba_core
 .ends rumba_biquad

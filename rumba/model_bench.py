@@ -225,7 +225,7 @@ op
 
 def circuit_deck(root):
     return "* model: whole circuit, AC\n" + includes(root, "benches/awake.inc") + """
-Xdut iin vout vmid ibias en pre vdd vddd 0 rumba_biquad
+Xdut iin vout vmid ibias en pre vddd_ok vdd vddd 0 rumba_biquad
 IS 0 iin dc 25u ac 1
 
 .control
