@@ -68,7 +68,7 @@ seq-netlist: build/flow/rumba_seq.spice
 
 build/flow/rumba_seq.spice: $(FLOW_SOURCES)
 	flow/run.sh build/flow
-	python3 flow/spice_netlist.py build/flow/rumba_seq_final.v $@ --ports CLK PD EN PRE READY
+	python3 flow/spice_netlist.py build/flow/rumba_seq_final.v $@ --ports CLK PD VDDD_OK EN PRE READY
 
 # The model over temperature and supply from block runs at each point, once and outside CI, into doc/sweep.md
 .PHONY: sweep

@@ -2,13 +2,13 @@
 
 * Inputs
 * The bridges switch at half the logic supply with no unknown band, so a 1 ns input edge never
-* reaches Icarus as x.
-ASEQIN [clk pd] [seq_clk seq_pd] seq_adc
+* reaches Icarus as x. VDDD_OK comes from the macro's detector on the macro's own VDDD.
+ASEQIN [clk pd vddd_ok] [seq_clk seq_pd seq_ok] seq_adc
 .model seq_adc adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=10p fall_delay=10p
 
 * Logic
 * 400 ps stands for a kit flop's clock or reset to output at 1.08 V, slow, with a light load.
-ASEQ [seq_clk seq_pd] [seq_en seq_pre_n seq_ready] seq_logic
+ASEQ [seq_clk seq_pd seq_ok] [seq_en seq_pre_n seq_ready] seq_logic
 .model seq_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/rumba_seq.vvp"] delay=400p
 
 * Outputs

@@ -1,15 +1,17 @@
 `timescale 1ns / 1ps
 
-// Power sequencer of the filter. PD high resets every flop at once and stops the clock in the kit's
-// clock gate, so the macro drops back to power-down from any state. When PD falls, a two-flop
-// synchroniser raises EN, the filter stays held in precharge for N_BIAS cycles while the bias settles,
-// and READY rises N_SETTLE cycles after PRE is released.
+// Power sequencer of the filter. PD high, or VDDD_OK low while the logic supply is not good, resets
+// every flop at once and stops the clock in the kit's clock gate, so the macro drops back to
+// power-down from any state. Once both are released, a two-flop synchroniser raises EN, the filter
+// stays held in precharge for N_BIAS cycles while the bias settles, and READY rises N_SETTLE cycles
+// after PRE is released.
 module rumba_seq #(
     parameter int N_BIAS   = 3,
     parameter int N_SETTLE = 6
 ) (
     input  logic CLK,
     input  logic PD,
+    input  logic VDDD_OK,
     output logic EN,
     output logic PRE,
     output logic READY
@@ -26,23 +28,29 @@ module rumba_seq #(
     STATE_READY  = 2'b11
   } state_t;
 
+  logic off;
   logic gated_clock;
   logic [1:0] wake_sync;
   (* fsm_encoding = "none" *) state_t state;
   logic [CountWidth-1:0] count;
 
+  // Power-down
+  // VDDD_OK comes from the analog side, where it is held low until VDDD is near its level, because
+  // the flops come back from a dropout in any state.
+  assign off = PD | ~VDDD_OK;
+
   // Clock gate
-  // GATE follows PD without a flop. Every flop but the first synchroniser stage holds D equal to its
+  // GATE follows off without a flop. Every flop but the first synchroniser stage holds D equal to its
   // reset value while EN is low, so a short first edge or a reset released near an edge is harmless.
   sg13g2_lgcp_1 clock_gate (
       .GCLK(gated_clock),
       .CLK (CLK),
-      .GATE(~PD)
+      .GATE(~off)
   );
 
-  // PD synchroniser
-  always_ff @(posedge gated_clock or posedge PD) begin
-    if (PD) wake_sync <= 2'b00;
+  // Wake synchroniser
+  always_ff @(posedge gated_clock or posedge off) begin
+    if (off) wake_sync <= 2'b00;
     else wake_sync <= {wake_sync[0], 1'b1};
   end
 
@@ -53,8 +61,8 @@ module rumba_seq #(
   assign last_count = (state == STATE_BIAS) ? (count == CountWidth'(N_BIAS - 1))
                                             : (count == CountWidth'(N_SETTLE - 1));
 
-  always_ff @(posedge gated_clock or posedge PD) begin
-    if (PD) begin
+  always_ff @(posedge gated_clock or posedge off) begin
+    if (off) begin
       state <= STATE_BIAS;
       count <= '0;
     end else if (EN && state != STATE_READY) begin

@@ -2,20 +2,21 @@
 
 // Sequencer top for ngspice's d_cosim
 module rumba_seq_cosim (
-    // The shim puts the first bit of each SPICE vector on the MSB, so the d_cosim instance lists [clk pd] and
-    // [en pre_n ready] in this order.
-    input  wire [1:0] digital_in,
+    // The shim puts the first bit of each SPICE vector on the MSB, so the d_cosim instance lists
+    // [clk pd vddd_ok] and [en pre_n ready] in this order.
+    input  wire [2:0] digital_in,
     output wire [2:0] digital_out
 );
 
   wire pre;
 
   rumba_seq sequencer (
-      .CLK  (digital_in[1]),
-      .PD   (digital_in[0]),
-      .EN   (digital_out[2]),
-      .PRE  (pre),
-      .READY(digital_out[0])
+      .CLK    (digital_in[2]),
+      .PD     (digital_in[1]),
+      .VDDD_OK(digital_in[0]),
+      .EN     (digital_out[2]),
+      .PRE    (pre),
+      .READY  (digital_out[0])
   );
 
   // PRE leaves the synthesised sequencer through an inverter, which the SPICE side simulates as the kit's

@@ -55,6 +55,17 @@ def test_reset_sees_a_flop_without_reset(copy):
     assert "PRE x, READY x" in result.stdout
 
 
+def test_reset_sees_a_supply_reset_left_out(copy):
+    rtl = copy / "rtl/rumba_seq.sv"
+    text = rtl.read_text()
+    assert "assign off = PD | ~VDDD_OK;" in text
+    rtl.write_text(text.replace("assign off = PD | ~VDDD_OK;", "assign off = PD;"))
+    result = run(copy, "seq-reset")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert figure(result.stdout, "unknown_outputs") > 0
+    assert "copy 5" in result.stdout
+
+
 # The targets fail without a figure
 
 def test_broken_rtl_fails(copy):
