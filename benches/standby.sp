@@ -9,10 +9,15 @@ VDD vdd 0 {vdd}
 VDDD vddd 0 {vddd}
 VREF vref 0 {vdd}
 VMIRROR vmirror 0 {vdd}
-IS 0 iin dc 50u
 Xmirror ibias vmirror vref 0 bench_bias_mirror
 Xload iin vout vmid 0 bench_load
 Xdut iin vout vmid ibias en_l pre_l vddd_ok vdd vddd 0 rumba_biquad
+
+* Sensor on a supply of its own
+* The hold cell sinks the sensor's current to VSS in power-down, so it shows in no supply pin of
+* the macro. Its own source reads it.
+VSENSOR vsensor 0 {vdd}
+IS vsensor iin dc 50u
 
 * Sequencer
 * The routed netlist as the kit's cells, on the macro's own VDDD, so that its clock gate and
@@ -25,8 +30,10 @@ XREADYLOAD ready_seen ready vddd_drive 0 sg13g2_buf_1
 tran 1n 3u 0 2n
 let idd = -(i(vdd) + i(vddd) + i(vmirror))
 let iddd = -i(vddd)
+let isensor = -i(vsensor)
 meas tran idd_avg avg idd from=2u to=3u
 meas tran iddd_avg avg iddd from=2u to=3u
+meas tran isensor_avg avg isensor from=2u to=3u
 
 * Power-down state
 * The current only counts with the logic held in reset and its clock stopped, and an output
@@ -42,8 +49,10 @@ let held = en_max lt 0.1*logic_v & ready_max lt 0.1*logic_v & pre_min gt 0.9*log
 if held
   let ipd = idd_avg * 1e6
   let ipd_logic = iddd_avg * 1e6
+  let isensor_ua = isensor_avg * 1e6
   echo "ipd_ua = $&ipd"
   echo "ipd_vddd_ua = $&ipd_logic"
+  echo "isensor_ua = $&isensor_ua"
 else
   echo "standby: the sequencer is not in its power-down state (EN $&en_max V, PRE $&pre_min V, READY $&ready_max V, gated clock $&gclk_max V, VDDD_OK $&ok_min V)"
 end
