@@ -7,8 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-from rumba.measure import (MeasureError, filter_pole_pair, passband_gain, rising_edge, settling_time, thd_db,
-                           worst)
+from rumba.measure import (MeasureError, falling_edge, filter_pole_pair, passband_gain, rising_edge, settling_time,
+                           thd_db, worst)
 
 F0_NOMINAL = 3.979e6
 THD_FREQUENCY = 500e3
@@ -126,7 +126,39 @@ def powerup(folder):
             "vmid_error_mv": (vmid[at_ready] - vdd[-1] / 2) * 1e3}
 
 
-BENCHES = {"ac": ac, "noise": noise, "thd": thd, "wake": wake, "powerup": powerup}
+def wake_part(time, output, ready, start, end):
+    """Wake time and READY margin of a wake that starts at `start`, read from the record up to `end`."""
+    part = time <= end
+    settled = settling_time(time[part], output[part], start)
+    ready_rise = rising_edge(time[part], ready[part], 0.5 * ready.max(), after=start)
+    return settled, ready_rise - start - settled
+
+
+def supply(folder):
+    """Two wakes in one record: after VDDD came up late, and after a VDDD dropout with PD low.
+
+    The first starts when PD falls and is read up to the moment VDDD starts to drop, the second
+    starts when VDDD is back at half its level and is read to the end.
+    """
+    time, vddd, pd, output, ready = columns(folder / "supply.txt", 5)
+    late = pd_fall(time, pd)
+    try:
+        drop = falling_edge(time, vddd, 0.95 * vddd.max(), after=late)
+    except MeasureError:
+        raise MeasureError("VDDD does not drop after PD falls") from None
+    try:
+        back = rising_edge(time, vddd, 0.5 * vddd.max(), after=drop)
+    except MeasureError:
+        raise MeasureError("VDDD does not come back after its dropout") from None
+    figures = {}
+    for name, start, end in (("late", late, drop), ("dropout", back, time[-1])):
+        settled, margin = wake_part(time, output, ready, start, end)
+        figures[f"t_wake_{name}_us"] = settled * 1e6
+        figures[f"ready_margin_{name}_us"] = margin * 1e6
+    return figures
+
+
+BENCHES = {"ac": ac, "noise": noise, "thd": thd, "wake": wake, "powerup": powerup, "supply": supply}
 
 
 def main(arguments=None):

@@ -41,7 +41,7 @@ def test_ac_fails_on_a_garbled_file(tmp_path, capsys, monkeypatch, request):
 
 
 def test_missing_file_fails(tmp_path, capsys, monkeypatch):
-    for bench in ("ac", "noise", "thd", "wake", "powerup"):
+    for bench in ("ac", "noise", "thd", "wake", "powerup", "supply"):
         code, figures, err = run(bench, tmp_path, capsys, monkeypatch)
         assert code == 1 and not figures and "missing" in err
 
@@ -159,3 +159,36 @@ def test_powerup_with_two_pd_edges_fails(tmp_path, capsys, monkeypatch):
     powerup_file(tmp_path, 2)
     code, _, err = run("powerup", tmp_path, capsys, monkeypatch)
     assert code == 1 and "PD falls 2 times" in err
+
+
+def supply_file(folder, late_settle, dropout_settle, dropout=True):
+    # VDDD up at 20 us, PD falling at 80 us, VDDD down from 88 to 108.5 us and back at 108.75 us
+    time = np.linspace(0, 117e-6, 117001)
+    vddd = np.interp(time, [0, 16e-6, 20e-6, 88e-6, 88.5e-6, 108.5e-6, 109e-6, 117e-6],
+                     [0, 0, 1.2, 1.2, 0, 0, 1.2, 1.2])
+    if not dropout:
+        vddd = np.interp(time, [0, 16e-6, 20e-6, 117e-6], [0, 0, 1.2, 1.2])
+    pd = np.where(time < 80e-6, np.minimum(vddd, 1.2), 0.0)
+    back = 108.75e-6
+    ready = np.where((time >= 81.1e-6) & (time < 88.3e-6), 1.2, 0.0)
+    ready = np.where(time >= back + 1.3e-6, 1.2, ready)
+    output = np.where(time < 88.3e-6, step(time, 80e-6, -0.01, late_settle / np.log(100)), 0.0)
+    output = np.where(time >= back, step(time, back, -0.01, dropout_settle / np.log(100)), output)
+    np.savetxt(folder / "supply.txt", np.column_stack([time, vddd, pd, output, ready]))
+
+
+@pytest.mark.parametrize("late, dropout", [(0.8e-6, 1.5e-6), (1.5e-6, 0.8e-6)])
+def test_supply_reads_each_wake_in_its_own_part(tmp_path, capsys, monkeypatch, late, dropout):
+    supply_file(tmp_path, late, dropout)
+    code, figures, _ = run("supply", tmp_path, capsys, monkeypatch)
+    assert code == 0
+    assert figures["t_wake_late_us"] == pytest.approx(late * 1e6, rel=0.01)
+    assert figures["ready_margin_late_us"] == pytest.approx(1.1 - late * 1e6, abs=0.01)
+    assert figures["t_wake_dropout_us"] == pytest.approx(dropout * 1e6, rel=0.01)
+    assert figures["ready_margin_dropout_us"] == pytest.approx(1.3 - dropout * 1e6, abs=0.01)
+
+
+def test_supply_without_a_dropout_fails(tmp_path, capsys, monkeypatch):
+    supply_file(tmp_path, 0.8e-6, 0.8e-6, dropout=False)
+    code, figures, err = run("supply", tmp_path, capsys, monkeypatch)
+    assert code == 1 and not figures and "VDDD does not drop" in err
