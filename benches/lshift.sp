@@ -28,8 +28,8 @@ CYLOW y_low 0 0.1p
 CYHIGH y_high 0 0.1p
 
 * Detector thresholds
-* VDDD ramps over 100 us each way, slow against the detector.
-VRAMP vddd_ramp 0 pwl(0 0 500n 0 100.5u {vddd} 110u {vddd} 210u 0)
+* VDDD ramps over 1 ms each way, slow against the detector.
+VRAMP vddd_ramp 0 pwl(0 0 500n 0 1.0005m {vddd} 1.01m {vddd} 2.01m 0)
 VRAMPVDD vdd_ramp 0 {vdd}
 XGOODRAMP good_ramp goodb_ramp goodl_ramp vddd_ramp vdd_ramp 0 vgood
 
@@ -76,7 +76,7 @@ print held_high_v
 print goodl_v
 
 * Thresholds
-tran 10n 210u 0 50n
+tran 100n 2.01m 0 500n
 meas tran vddd_on_v find v(vddd_ramp) when v(good_ramp)=$&half_out rise=1
 meas tran vddd_off_v find v(vddd_ramp) when v(good_ramp)=$&half_out fall=1
 .endc
