@@ -5,6 +5,7 @@ import pytest
 from flow import reports, spice_netlist
 
 CASES = Path(__file__).resolve().parent / "cases"
+KIT = Path(__file__).resolve().parent / "fixtures" / "flow_kit.spice"
 
 
 def case(name):
@@ -80,7 +81,7 @@ def test_script_prints_the_three_row_figures(tmp_path, capsys):
 
 
 def typed(verilog, **options):
-    return spice_netlist.type_netlist(case(verilog), case("flow_kit.spice"), verilog, **options)
+    return spice_netlist.type_netlist(case(verilog), KIT.read_text(), verilog, **options)
 
 
 def test_cells_are_typed_with_the_kits_port_order():
@@ -109,13 +110,13 @@ def test_a_cell_missing_from_the_kit_fails():
     text = case("flow_tiny.v").replace("sg13g2_inv_1 output1", "sg13g2_buf_16 output1")
     assert "sg13g2_buf_16" in text
     with pytest.raises(spice_netlist.NetlistError, match="sg13g2_buf_16"):
-        spice_netlist.type_netlist(text, case("flow_kit.spice"), "flow_tiny.v")
+        spice_netlist.type_netlist(text, KIT.read_text(), "flow_tiny.v")
 
 
 def test_script_exits_non_zero_on_a_garbled_netlist(tmp_path, capsys):
     netlist = tmp_path / "garbled.v"
     netlist.write_text(case("flow_tiny.v").replace("endmodule", ""))
-    code = spice_netlist.main([str(netlist), str(tmp_path / "out.spice"), "--kit", str(CASES / "flow_kit.spice")])
+    code = spice_netlist.main([str(netlist), str(tmp_path / "out.spice"), "--kit", str(KIT)])
     assert code == 1
     assert not (tmp_path / "out.spice").exists()
     assert "endmodule" in capsys.readouterr().err
