@@ -159,3 +159,79 @@ checked in the kit's PCell code, and the spread of L5 against a 30-sample run of
      - risks q_mismatch
      - The flip mirror doubled in area (16u/0.6u), off G. Loop margin bought with Rz and Cc only.
      - q_mismatch at every corner, 30 samples each; sigma_Q per corner in "Design failures"
+
+The drawn design, and the plan of the next phases
+-------------------------------------------------
+
+The design with both DVCCs drawn was read again, on its netlists and benches, its layouts and its
+claims, and run at the points that the locked corners leave out. Each finding below was reproduced with
+a run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 12 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - Noise at ss, 3.0 V, 125 C with slow passives read 308 uVrms against 300, and tt at 125 C 290,
+       while the locked corners showed 287 at most. DVCC1's X device and copies (3.6 by 0.6 um) gave
+       212 uVrms of it, mostly flicker.
+     - blocks noise
+     - The noise row runs at -40, 27 and 125 C at every corner. DVCC1's X device and its copies went
+       to 7.2 by 1.2 um (W/L kept at 6 for the drain headroom at full scale), DVCC2's to 15 by 0.9 um,
+       with Rz, Cc and Cx set again, and the schematic closed with estimated loads before drawing.
+     - noise row at nine points; noise bench at every crossing in "Crossings of the specification's
+       ranges"; the attempts in "Design failures" (Noise at the hot end)
+   * - N2
+     - With VDD up and VDDD at 0 V the level shifters' outputs are undefined, the bias kick never
+       ends and the macro draws 1.29 mA. After a VDDD dropout the sequencer's flip-flops can come back
+       with READY high.
+     - risks standby_current
+     - A VDDD-good detector on VDD holds both level shifters in the power-down state while VDDD is
+       below about 0.7 to 0.9 V, and resets the sequencer (input VDDD_OK) together with PD.
+     - supply bench at every corner (rows standby_vddd_absent, ready_margin_vddd_late and
+       ready_margin_vddd_dropout); the detector's thresholds in the lshift bench (vddd_good_release,
+       vddd_good_hold); the sequencer's testbench and reset test with VDDD_OK
+   * - N3
+     - DVCC1's in-circuit loop gain crosses 0 dB twice (about 4 MHz rising, and the follower's
+       crossing), and its phase passes -180 deg near 20 MHz at 15 dB, because the filter's own loop
+       through C2 shares the break. The bench read only one crossing.
+     - risks dvcc1_pm
+     - Every 0 dB crossing is printed with its margin, the gain where the phase passes -180 deg below
+       the follower's crossing too, and pm_deg is read at the last falling crossing, where the loop is
+       the follower's.
+     - dvcc1_loop, dvcc2_loop and midrail_loop at every corner; the datasheet says what each figure
+       measures
+   * - N4
+     - The bias start-up figure was the last exit from the 2% band, which PRE's release 300 ns after
+       EN always caused: 0.300 to 0.301 us everywhere, while the branches settle in 0.13 us.
+     - minor
+     - The start-up window ends at PRE, and the step at PRE's release is a figure of its own
+       (pre_kick_pct, pre_settle_us).
+     - startup bench at every corner (row bias_startup) and at the crossings
+   * - N5
+     - Metal3 risers crossed matched devices on one side only (2.18 um2 over one XMzf unit of DVCC2,
+       3.4 um2 over XMfo of DVCC1), XM3/XM4 and the flip mirrors had no dummies, the input pair shared
+       its ring with F, and half of each cell was empty.
+     - risks q_mismatch
+     - Both cells drawn again: no Metal3 over any transistor, dummies at both ends of XM3/XM4 and of
+       each flip mirror, the pair in a guard ring of its own, X and XS away from the Z outputs on
+       every metal, every port on the cell's edge, and 51% and 39% less area.
+     - LVS and DRC of dvcc1 and dvcc2; q_mismatch at every corner; the layout pictures
+   * - N6
+     - With the operating system's Python first on PATH, CI's venv inherited a numpy built for another
+       Python version, and `make gds` stopped on ``import gdstk``.
+     - risks CI on a fresh machine
+     - The venv holds its own packages, psutil among them, which the kit's PCell library needs.
+     - .ci/run with PATH=/usr/local/bin:/usr/bin:/bin and an empty HOME
+
+Also found, minor: the standby bench's sensor returned to ground, so the 50 uA that the hold cell sinks
+to VSS in power-down was in no counted supply (the bench now feeds the sensor from a source of its own
+and prints its current as isensor_ua); the datasheet gave the ADC's 0.2 pF as a load on VOUT while the
+benches put it between VOUT and VMID (the datasheet now describes the differential input that the
+benches model); and an excerpt of the kit's cell netlists lay among our own test inputs (it is now in
+tests/fixtures).

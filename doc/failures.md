@@ -109,34 +109,14 @@ attempts below were each run at tt, ss_cold and ff_hot, with figures in that ord
   3. Cc 0.87 pF (24 um): 69.8 and 64.0 deg alone at tt and ss_cold, and 77.1, 74.1 and 79.8 deg in the
      whole circuit (dvcc2_loop), with zphase from -0.93 to +0.16 deg. Kept.
 
-With all of these in place the schematic gives, with the estimated loads:
+## First drawing of the DVCCs
 
-| Corner | thd (dB) | noise (uVrms) | q | sigma_Q (30 samples) | worst q of 30 |
-|---|---|---|---|---|---|
-| tt | -51.63 | 265.4 | 0.956 | 0.0248 | 0.917 |
-| ss_cold | -48.34 | 262.2 | 0.937 | 0.0234 | 0.900 |
-| ff_hot | -54.54 | 267.3 | 0.987 | 0.0266 | 0.945 |
+Both DVCCs were first drawn by layout/dvcc.py and simulated as extracted (capacitance only) in every
+bench, with the estimated loads out of the cells. The figures below come from `signoff sim` runs on
+commit 084c056 and the CI run on commit 2e367db, as extracted unless a figure says schematic. That
+drawing was replaced (see "Second drawing of the DVCCs").
 
-These come from the thd, noise and ac benches on the schematic at commit 4fda2cc. The wake bench at ss_cold
-reads 0.865 us and a READY margin of 0.160 us.
-
-## Drawn DVCCs
-
-Both DVCCs are drawn by layout/dvcc.py and simulated as extracted (capacitance only) in every bench. The
-estimated loads came out of the cells. The loop figures and node capacitances below come from `signoff sim`
-runs on commit 084c056, and the noise, offset and Q figures from the CI run on commit 2e367db, both as
-extracted unless a figure says schematic. Summed over every capacitor on the net in the extracted netlist,
-ground and coupling together:
-
-| Net | DVCC1 (fF) | DVCC2 (fF) | estimate (fF) |
-|---|---|---|---|
-| G | 13.2 | 13.4 | 10 |
-| D | 8.2 | 10.6 | 10 |
-| X | 22.2 | 14.9 | |
-| XS | 1.8 | 1.4 | 5 |
-| F | 25.7 | 19.9 | 5 |
-
-- **F carries four to five times its estimate.** The flip-mirror node runs the full height between the PMOS
+- **F carried four to five times its 5 fF estimate (25.7 and 19.9 fF).** The flip-mirror node runs the full height between the PMOS
   and NMOS cascode rows, and the cascodes' own drain and source strips couple to it (5.6 fF to zfn alone).
   The flip pole moves down, and DVCC1's Z- phase at ff_hot reads -1.66 to -0.97 deg as extracted, against
   -1.67 to -0.92 deg on the schematic, so the stretch row dvcc1_zphase stays missed at ff_hot by the same
@@ -197,6 +177,141 @@ ground and coupling together:
   The wider switch releases more charge onto PB at tt, so the bias start-up bench now sees the PB and
   DVCC1 supply currents leave their 2% band for an instant at the PRE edge, and reads 0.301 us at every
   corner, where the narrower switch gave 0.158 us at tt. The specification allows 0.5 us.
+
+## Noise at the hot end
+
+The noise row now runs at -40, 27 and 125 C at every corner. On the first drawing it read 308.2 uVrms
+at ss_cold and 125 C (noise, commit 181c8b5, DVCCs extracted), and DVCC1's X device and its three
+copies gave about 206 uVrms of it, 60 to 85% flicker. The sizing below ran on the schematic, with
+estimated loads back inside both DVCCs (10 fF on G and D, 5 fF on XS and F), at ss_cold and 125 C
+unless stated. The X arrays and DVCC1's XM3/XM4 were first written with ng=2, as the layout draws them,
+which moved the schematic from 303.6 to 307.5 uVrms, next to the drawing's 308.2. Attempts:
+
+1. **The X devices at 3.6 um with a longer L.** 3.6/1.2 um gave 260.9 uVrms and 3.6/2.4 um 248.1, but
+   THD at ss_cold fell to -43.4 and -38.5 dB (5/1.7 um: 254.4 uVrms and -42.9 dB). At full scale the
+   3.6/1.2 um device has 0.377 V of VDS against a saturation voltage of 0.507 V, and its drain voltage is
+   set by NC, which every NMOS cascode shares. A smaller Cc did not help, so loop gain was not the
+   cause. The X device keeps W/L 6 instead.
+2. **W/L 6 at three lengths.** 6/1.0 um: 272.4 uVrms and -48.6 dB. 7.2/1.2 um: 266.8 uVrms and -49.2 dB.
+   6/1.2 um: 265.2 uVrms and -47.6 dB. With 7.2/1.2 um DVCC1's loop fell to 67.1, 64.1 and 66.4 deg at
+   tt, ss_cold and ff_hot, because the four gates put about 85 fF more on G. 7.2/1.2 um was kept.
+3. **XM3/XM4 longer.** 5/0.9 um took 3.8 uVrms off and dropped DVCC1's loop to 57.0 deg at ss_cold,
+   since the mirror pole moved down. Dropped.
+4. **DVCC2's X array.** 15/0.9 um took 3 uVrms off and gave the cell alone 5 deg more at ss_cold. At
+   15/1.35 and 15/1.8 um the noise did not fall further (its PMOS devices give little flicker at 125 C),
+   while the follower slowed to 45 MHz at ff_hot and zphase reached -2.9 and -4.1 deg. 15/0.9 um was
+   kept.
+5. **DVCC1's Rz, Cc and Cx**, nine combinations (dvcc1_loop and the cell alone at the three corners).
+   With Cx fixed, zphase follows Cc alone, and a lower Rz helps ss_cold and costs ff_hot. Rz 2.2 kOhm
+   (17 um) and Cc 0.73 pF (22 um) gave 69.3, 66.9 and 67.8 deg and were kept.
+6. **A wider input pair in DVCC1** raised zphase by 0.4 to 0.9 deg and cost 7 to 12 deg at ss_cold.
+   Dropped, as were a shorter X array (1 to 2 deg for 2.5 to 6 uVrms), a smaller flip mirror in DVCC1
+   (no change in the Z- phase) and a longer flip mirror in DVCC2 (1.6 uVrms for 0.2 deg of zphase).
+7. **DVCC2's compensation.** Cc under 24 um lost the cell alone's margin at ss_cold, and no Rz won it
+   back. Cc stays, and Cx went from 6.6 to 8 um, which centres zphase at tt and ss_cold.
+
+At the kept sizes the schematic read 264.3 uVrms at the worst of the nine points (47862c5). At that
+point, in uVrms added as a root sum of squares:
+
+| Group | 3.6/0.6 um X devices | 7.2/1.2 um X devices |
+|---|---|---|
+| DVCC1 X device and copies | 206.3 | 144.7 |
+| DVCC1 PMOS sources of X and Z+ | 98.0 | 98.8 |
+| DVCC1 flip mirror | 74.4 | 75.7 |
+| DVCC1 XM3/XM4 | 67.9 | 70.9 |
+| DVCC1 input pair and Z- sink | 47.3, 38.1 | 48.0, 38.7 |
+| DVCC2, whole | 134.3 | 127.7 |
+| R1, R2, R3 | 73.2 | 73.8 |
+| bias cell, filter resistors mostly | 51.8 | 52.3 |
+| total | 303.6 | 264.3 |
+
+What is left of DVCC1's X array is 34% flicker, the rest channel noise set by the device's gm, so a
+still longer L at W/L 6 buys little more.
+
+- **zphase misses our own +-1 deg at ff_hot for both cells and at tt for DVCC1's Z- output.** Every knob
+  tried (Cc, Cx, Rz, the pair's width, the X array's length) trades about 0.1 deg of zphase for a degree
+  of loop margin, and DVCC1's margin at ss_cold is the limit. DVCC1's three outputs span 2.2 deg over
+  the corners, so they cannot all lie within 1 deg of zero with this X array. The rows are stretch rows,
+  and Q stays within 0.94 to 1.05 under mismatch at every corner.
+
+## Second drawing of the DVCCs
+
+Both DVCCs were drawn again with the new sizes and with the layout review's findings: no Metal3 over any
+transistor (17.2 and 11.8 um2 before), dummies at both ends of XM3/XM4 and of the flip mirrors, the
+input pair in a guard ring of its own, X and XS at least 14.6 um (DVCC1) and 9.3 um (DVCC2) from a Z
+output on Metal1, every port on the cell's edge, and Cc, Cx and Rz inside the bands.
+
+- **The planted layout fault no longer applied** to the new script ("1 out of 1 hunk FAILED" in
+  `signoff run signoff/dvcc1.toml`). It was written again: it leaves out the Via1 from the G track to
+  Rz, and LVS reports G split in two.
+- **Pins on the right edge broke three Metal2 rules** (M2.c1, M2.d, Pin.f_M2) where Y and XS stepped
+  down under the X riser and reached the edge after 0.22 um. The edge now lies 1.8 um past the riser.
+- **XS carried 5.5 and 5.8 fF, 3.2 and 3.5 fF of it to Y**, because the two ran side by side to the right
+  edge. Y now leaves on the left.
+- **G rose to 15.7 and 15.1 fF**, 3.0 fF of it to D in DVCC1, where the G and D risers ran 1.2 um apart
+  over 25 um. Four attempts, each extracted: risers 2.4 um apart (14.8 and 14.7 fF), the tail track
+  between G and D (14.7 and 14.8, kept), risers 3.6 um apart (no gain), and the pair's drains turned to
+  the well edge, which shortens both risers (13.9 and 14.5 fF with the old sizes, kept).
+- **In DVCC2, G had 0.7 fF to Cc's bottom plate** over the G end of Rz. The plate now stops 1 um short.
+- **The first place for Cx left a 5.5 um strip that held only Cx.** Cx now lies over the guard ring's
+  edge and the X riser.
+- **X came out 2 to 3 fF under its schematic total**, since its tracks are shorter. With the schematic's
+  Cx, dvcc1_loop read cx_ff of 111.4, 118.3 and 104.9 fF and dvcc2_loop 133.0, 143.4 and 122.9 fF at tt,
+  ss_cold and ff_hot, against 114.4, 120.9 and 108.2 fF and 135.4, 145.3 and 125.6 fF on the schematic
+  with its loads. Cx went from 5.25 to 5.45 um in DVCC1 and from 8 to 8.1 um in DVCC2, and the extracted
+  cells then read 114.6, 121.8 and 107.8 fF and 135.5, 146.1 and 125.1 fF, within 1 fF.
+
+Extracted net capacitance of the second drawing with the final sizes, every capacitor on the net
+(`signoff extract`), against the estimates that the schematic carried:
+
+| Net | DVCC1 (fF) | DVCC2 (fF) | estimate (fF) |
+|---|---|---|---|
+| G | 18.6 | 14.9 | 10 |
+| D | 8.7 | 9.6 | 10 |
+| X, wiring | 18.1 | 12.5 | |
+| XS | 2.6 | 2.9 | 5 |
+| F | 26.0 | 18.0 | 5 |
+
+G holds more than its estimate, since the four longer gates of DVCC1's X array spread over a wider
+array. The extracted loops still read more than the schematic with its estimates (DVCC1 68.2, 65.8 and
+66.9 deg against 69.3, 66.9 and 67.8), because F and the loads on the other side of the break are
+lighter as drawn than as estimated.
+
+## Supply order
+
+- **VDD up with VDDD at 0 V drew 1.35 mA** (supply bench at tt, with the level shifters' new inputs wired
+  so that they never hold). Both pull-downs of each shifter are off, EN is undefined and the bias kick
+  never ends. A VDDD-good detector on VDD (cells/vgood.spice) now cuts the shifters' input pull-downs
+  and pulls each latch to the power-down state while VDDD is low: 0.51 uA at tt.
+- **After a VDDD dropout with PD low, READY came back 7.76 us before VOUT settled** (supply bench at tt,
+  the sequencer reset by PD alone). The Icarus model kept READY and EN through the dropout, as real
+  flip-flops can come back in any state. The sequencer now resets while VDDD_OK is low as while PD is
+  high: +0.233 us.
+- **Hysteresis from a second leak switched by GOOD released within 0.1 V of VDDD's 1.08 V minimum at
+  ss_cold** on 100 us ramps, because the long leak runs in triode at the trip point and D trails the ramp.
+  The second leak was dropped.
+- **GOOD followed VDD to 1.6 to 1.8 V while VDDD was absent** during a 10 us VDD ramp, since the leak is
+  too weak below about 2 V. A 40 fF MIM capacitor from D to VDD keeps GOOD under 11 mV. It slows the
+  detection after a 0.5 us VDDD fall from 0.3 to about 0.9 us.
+- **A 0.3 by 10 um sense device held the shifters down to 0.62 V at ff_hot.** It went to 12 um, which
+  raises every threshold by about 25 mV.
+- **On 100 us ramps the thresholds missed our own rows at two crossings**: release at 1.012 V at
+  slow_devices and hold at 0.579 V at fast_hot_low (lshift bench). About 40 mV of each was D's lag on the
+  ramp. The rows read the thresholds on 1 ms ramps, where these crossings give 0.979 and 0.618 V. The
+  remaining spread of about 0.36 V comes from the hv NMOS threshold over temperature and from the leak,
+  whose drive is VDD minus VDDD. The detector's threshold under mismatch was not run.
+- **The supply bench's post stopped on "time must rise"** at ss_cold: two time points of the 117 us
+  record agreed to the 11 digits that wrdata writes by default. The configuration now sets numdgt to 15.
+
+## ADC load
+
+- **With the ADC's 0.2 pF from VOUT to VSS instead of across VOUT and VMID, READY rose 0.145 us before
+  VOUT settled** at ss, 3.0 V, 125 C with slow passives at 1 uA (wake, `--at temp=125`, one run outside
+  CI on commit 2d51ad7, whose fixture had the load to VSS), against +0.123 us with the load across the
+  two inputs in the same tree. VMID
+  still moves after the wake, and a load to VSS turns that movement into an error of VOUT - VMID that
+  the 0.1 mV band of a 1 uA input sees. The benches keep the load across VOUT and VMID, as the ADC's
+  differential input presents it, and the datasheet says so.
 
 ## Mid-rail and hold
 
