@@ -64,7 +64,7 @@ FIGURES = [
 ]
 
 UNITS = {"deg": "deg", "ff": "fF", "ua": "uA", "mohm": "MOhm", "pct": "%", "mhz": "MHz", "us": "us",
-         "ns": "ns", "na": "nA", "kohm": "kOhm", "ma": "mA", "db": "dB"}
+         "ns": "ns", "na": "nA", "kohm": "kOhm", "ma": "mA", "db": "dB", "uvrms": "uVrms"}
 
 
 class ReportError(Exception):

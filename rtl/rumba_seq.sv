@@ -7,7 +7,7 @@
 // after PRE is released.
 module rumba_seq #(
     parameter int N_BIAS   = 3,
-    parameter int N_SETTLE = 6
+    parameter int N_SETTLE = 8
 ) (
     input  logic CLK,
     input  logic PD,

@@ -7,7 +7,7 @@
 // rising edges seen since it last ended.
 module rumba_seq_model #(
     parameter int N_BIAS   = 3,
-    parameter int N_SETTLE = 6
+    parameter int N_SETTLE = 8
 ) (
     input  logic CLK,
     input  logic PD,
@@ -39,7 +39,7 @@ endmodule
 module rumba_seq_tb;
 
   localparam int N_BIAS = 3;
-  localparam int N_SETTLE = 6;
+  localparam int N_SETTLE = 8;
   localparam int Period = 100;
   localparam int LongestPulse = 1500;
   localparam int States = 2 + N_BIAS + N_SETTLE + 1;
@@ -53,10 +53,8 @@ module rumba_seq_tb;
   logic model_en, model_pre, model_ready;
   int model_edges;
 
-  rumba_seq #(
-      .N_BIAS  (N_BIAS),
-      .N_SETTLE(N_SETTLE)
-  ) dut (
+  // The sequencer as the macro builds it, against the model's counts
+  rumba_seq dut (
       .CLK    (CLK),
       .PD     (PD),
       .VDDD_OK(VDDD_OK),

@@ -178,6 +178,24 @@ drawing was replaced (see "Second drawing of the DVCCs").
   DVCC1 supply currents leave their 2% band for an instant at the PRE edge, and reads 0.301 us at every
   corner, where the narrower switch gave 0.158 us at tt. The specification allows 0.5 us.
 
+- **READY rose 0.130 us before VOUT had settled at ss, 3.0 V, 125 C with slow passives** (wake at the
+  slow_filter crossing, 1 uA input, on commit d5609b0 with the quieter DVCCs and the supply-order
+  shifters), where the second-last design read +0.123 us. PRE's release leaves PB about 0.9 mV off its
+  final level, which settles through the PB filter in about 1.3 us. DVCC2's Z- output cancels its
+  quiescent current on PB while its X stage takes it from NB, so node A drifts by about 3.8 times the
+  PB error, and C1's current during that drift shows at VOUT. Its peak, 0.095 mV at 1.15 us after PD
+  falls, sits right at the 1 uA case's band, so small changes of the release charge (the level
+  shifters' new edges here) move the margin by a quarter of a microsecond. Three attempts, each at that
+  crossing:
+  1. The PB bypass switch at 6 um with 3 um dummies: -0.204 us, since the wider switch releases more
+     charge.
+  2. The switch at 4.5 um with 2.25 um dummies: -0.134 us.
+  3. The settle count from 6 to 8 cycles, so that READY rises 0.2 us later: +0.070 us at the
+     crossing, and 0.345, 0.418 and 0.485 us at ss_cold, tt and ff_hot (wake). Kept. The counter needs
+     no more flip-flops, and the standby current at ff_hot reads 2.40 uA.
+  The testbench now checks the sequencer as the macro builds it, with its own counts in the cycle
+  model, so that a change of the default counts is seen.
+
 ## Noise at the hot end
 
 The noise row now runs at -40, 27 and 125 C at every corner. On the first drawing it read 308.2 uVrms
