@@ -191,8 +191,8 @@ drawing was replaced (see "Second drawing of the DVCCs").
      charge.
   2. The switch at 4.5 um with 2.25 um dummies: -0.134 us.
   3. The settle count from 6 to 8 cycles, so that READY rises 0.2 us later: +0.070 us at the
-     crossing, and 0.345, 0.418 and 0.485 us at ss_cold, tt and ff_hot (wake). Kept. The counter needs
-     no more flip-flops, and the standby current at ff_hot reads 2.40 uA.
+     crossing, and 0.345, 0.418 and 0.485 us at ss_cold, tt and ff_hot (wake). Kept. The counter takes
+     a fourth flip-flop, and the standby current at ff_hot reads 2.40 uA against 2.34 (standby).
   The testbench now checks the sequencer as the macro builds it, with its own counts in the cycle
   model, so that a change of the default counts is seen.
 
