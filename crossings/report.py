@@ -137,10 +137,13 @@ def read_run(crossing, bench):
     if record["exit_code"] is None:
         raise ReportError(lines[0] if lines else "signoff could not be started")
 
-    # a run at a temperature of its own names it after the corner
+    # A run at a temperature of its own is named after the corner. The crossing's own run is the one
+    # without, where a row of the bench adds runs at other temperatures.
     summary = [match for match in (re.match(rf"{bench} {crossing}(?: temp=\S+)?: ", line) for line in lines) if match]
+    own = [match for match in summary if " temp=" not in match.group(0)]
+    summary = own or summary
     if len(summary) != 1:
-        raise ReportError(f"signoff printed no figures (exit {record['exit_code']})")
+        raise ReportError(f"signoff printed {len(summary)} lines of figures (exit {record['exit_code']})")
     line, prefix = summary[0].string, summary[0].group(0)
     if "=" not in line[len(prefix):]:
         raise ReportError(line[len(prefix):])

@@ -2,9 +2,9 @@
 
 # Crossings of the specification's ranges
 
-The locked corners pair slow devices with slow passives, cold and low supply (ss_cold), and fast devices with fast passives, heat and high supply (ff_hot). These runs take the remaining crossings of the specification's ranges once, outside CI, with each block's shortest bench, the wake bench at every crossing and the thd bench at the two 3.0 V, 125 C crossings. The hold cell has no bench of its own, so the standby bench (hold switches closed) and the wake bench (their release) stand for it.
+The locked corners pair slow devices with slow passives, cold and low supply (ss_cold), and fast devices with fast passives, heat and high supply (ff_hot). These runs take the remaining crossings of the specification's ranges once, outside CI, with each block's shortest bench, the noise and wake benches at every crossing and the thd bench at the two 3.0 V, 125 C crossings. The hold cell has no bench of its own, so the standby bench (hold switches closed) and the wake bench (their release) stand for it.
 
-The runs were made on commit 793d460, by `make crossings` with the configuration crossings/crossings.toml, 44 runs of `signoff sim`, 3 at a time, each on one thread. They took 17 minutes. Both DVCCs were simulated as extracted from their drawn layouts (capacitance only), and the other blocks as schematics.
+The runs were made on commit 3dd678d, by `make crossings` with the configuration crossings/crossings.toml, 50 runs of `signoff sim`, 3 at a time, each on one thread. They took 23 minutes. Both DVCCs were simulated as extracted from their drawn layouts (capacitance only), and the other blocks as schematics.
 
 | Crossing | Process | VDD | Temp | Passives |
 |---|---|---|---|---|
@@ -23,83 +23,99 @@ Each figure is the one that the bench prints, with the limit of its row where on
 
 | Figure | Unit | Limit | slow_filter | fast_hot_low | slow_devices | fast_devices | tt_cold | tt_hot |
 |---|---|---|---|---|---|---|---|---|
-| loop phase margin | deg | at least 60 | 74.0 | 70.1 | 67.8 | 61.6 | 65.6 | 72.6 |
-| phase of i_Z/v_Y at f0, worst Z | deg | -1 to 1 (stretch, our own) | **-1.63** | **-1.67** | -0.590 | 0.460 | -0.335 | **-1.65** |
-| X-node capacitance | fF |  | 120 | 111 | 115 | 119 | 118 | 114 |
-| quiescent current | uA |  | 227 | 228 | 223 | 225 | 223 | 228 |
-| Z output resistance at mid-scale, least | MOhm |  | 5.17 | 4.53 | 3.25 | 3.80 | 3.43 | 5.09 |
-| Z1+ current-gain error at full scale | % |  | 1.26 | 1.23 | 1.59 | 1.52 | 1.60 | 1.16 |
-| Z2+ current-gain error at full scale | % |  | -0.0323 | -0.0312 | -0.0187 | -0.0189 | -0.0200 | -0.0214 |
-| Z- current-gain error at full scale | % |  | 1.27 | 1.38 | 1.90 | 2.02 | 1.79 | 1.40 |
-| Z1+ output resistance at full scale | MOhm |  | 1.87 | 1.90 | 1.24 | 1.30 | 1.35 | 1.96 |
-| Z2+ output resistance at full scale | MOhm |  | 0.920 | 0.980 | 1.21 | 1.28 | 1.17 | 1.42 |
-| Z- output resistance at full scale | MOhm |  | 4.90 | 5.31 | 4.53 | 5.05 | 4.59 | 5.92 |
+| loop phase margin | deg | at least 60 | 71.4 | 66.8 | 66.5 | 62.8 | 65.8 | 69.4 |
+| phase of i_Z/v_Y at f0, worst Z | deg | -1 to 1 (stretch, our own) | **-2.47** | **-2.46** | **-1.23** | -0.647 | -0.936 | **-2.46** |
+| X-node capacitance | fF |  | 120 | 110 | 112 | 117 | 116 | 114 |
+| quiescent current | uA |  | 227 | 228 | 222 | 224 | 222 | 228 |
+| Z output resistance at mid-scale, least | MOhm |  | 9.31 | 8.25 | 5.25 | 6.86 | 5.85 | 9.28 |
+| Z1+ current-gain error at full scale | % |  | 0.884 | 0.818 | 1.30 | 1.09 | 1.23 | 0.787 |
+| Z2+ current-gain error at full scale | % |  | -0.0234 | -0.0223 | -0.0209 | -0.0191 | -0.0216 | -0.0153 |
+| Z- current-gain error at full scale | % |  | 0.991 | 1.04 | 1.64 | 1.60 | 1.49 | 1.07 |
+| Z1+ output resistance at full scale | MOhm |  | 2.66 | 2.85 | 1.51 | 1.75 | 1.76 | 2.90 |
+| Z2+ output resistance at full scale | MOhm |  | 1.28 | 1.44 | 1.44 | 1.72 | 1.46 | 2.05 |
+| Z- output resistance at full scale | MOhm |  | 4.92 | 5.34 | 4.55 | 5.08 | 4.62 | 5.95 |
 
 ### DVCC2
 
 | Figure | Unit | Limit | slow_filter | fast_hot_low | slow_devices | fast_devices | tt_cold | tt_hot |
 |---|---|---|---|---|---|---|---|---|
-| loop phase margin | deg | at least 60 | 84.7 | 82.2 | 77.2 | 71.7 | 75.5 | 83.7 |
-| phase of i_Z/v_Y at f0 | deg | -1 to 1 (stretch, our own) | -0.834 | **-1.01** | -0.285 | 0.225 | -0.0417 | -0.923 |
-| X-node capacitance | fF |  | 108 | 94.6 | 94.7 | 106 | 101 | 101 |
-| quiescent current | uA |  | 149 | 150 | 148 | 149 | 148 | 150 |
-| Z- output resistance at mid-scale | MOhm |  | 5.58 | 4.93 | 3.15 | 3.99 | 3.44 | 5.63 |
-| Z- current-gain error at full scale | % |  | 0.178 | 0.269 | 0.412 | 0.490 | 0.247 | 0.282 |
-| Z- output resistance at full scale | MOhm |  | 0.830 | 0.919 | 0.969 | 1.13 | 0.962 | 1.34 |
+| loop phase margin | deg | at least 60 | 79.3 | 77.4 | 74.4 | 74.2 | 74.4 | 78.6 |
+| phase of i_Z/v_Y at f0 | deg | -1 to 1 (stretch, our own) | **-1.30** | **-1.59** | -0.374 | 0.396 | -0.00674 | **-1.44** |
+| X-node capacitance | fF |  | 147 | 126 | 126 | 144 | 135 | 136 |
+| quiescent current | uA |  | 148 | 149 | 147 | 148 | 147 | 149 |
+| Z- output resistance at mid-scale | MOhm |  | 5.68 | 5.03 | 3.20 | 4.04 | 3.49 | 5.73 |
+| Z- current-gain error at full scale | % |  | 0.489 | 0.540 | 0.585 | 0.633 | 0.407 | 0.500 |
+| Z- output resistance at full scale | MOhm |  | 0.826 | 0.911 | 0.964 | 1.13 | 0.958 | 1.33 |
 
 ### Mid-rail buffer
 
 | Figure | Unit | Limit | slow_filter | fast_hot_low | slow_devices | fast_devices | tt_cold | tt_hot |
 |---|---|---|---|---|---|---|---|---|
-| loop phase margin | deg | at least 60 | 95.6 | 90.0 | 93.5 | 100 | 97.1 | 92.5 |
-| loop crossover | MHz |  | 5.00 | 6.29 | 7.92 | 7.02 | 7.39 | 5.59 |
+| loop phase margin | deg | at least 60 | 95.3 | 89.7 | 93.3 | 100 | 96.8 | 92.2 |
+| loop crossover | MHz |  | 4.98 | 6.26 | 7.89 | 7.00 | 7.37 | 5.57 |
 
 ### Bias cell
 
 | Figure | Unit | Limit | slow_filter | fast_hot_low | slow_devices | fast_devices | tt_cold | tt_hot |
 |---|---|---|---|---|---|---|---|---|
-| start-up time | us | at most 0.5 | 0.300 | 0.301 | 0.301 | 0.301 | 0.301 | 0.301 |
+| start-up time, EN to PRE | us | at most 0.5 | 0.239 | 0.205 | 0.0974 | 0.204 | 0.172 | 0.166 |
+| largest branch-current step at PRE's release | % |  | 3.09 | 3.07 | 3.81 | 4.55 | 3.54 | 3.22 |
 
 ### Level shifter
 
 | Figure | Unit | Limit | slow_filter | fast_hot_low | slow_devices | fast_devices | tt_cold | tt_hot |
 |---|---|---|---|---|---|---|---|---|
-| delay, 0.1 pF load | ns | at most 10 (our own) | 3.13 | 2.11 | 1.32 | 1.00 | 1.32 | 2.04 |
-| static supply current | nA |  | 0.177 | 1.11 | 0.0828 | 0.0908 | 0.0760 | 0.411 |
+| delay, 0.1 pF load | ns | at most 10 (our own) | 3.59 | 2.33 | 1.45 | 1.08 | 1.45 | 2.25 |
+| static supply current | nA |  | 0.185 | 1.27 | 0.0828 | 0.0908 | 0.0760 | 0.453 |
 
 ### Hold switches in power-down (standby bench)
 
 | Figure | Unit | Limit | slow_filter | fast_hot_low | slow_devices | fast_devices | tt_cold | tt_hot |
 |---|---|---|---|---|---|---|---|---|
-| supply current with PD high | uA | at most 3 (binds at ff_hot only) | 0.431 | 0.791 | 0.581 | 0.350 | 0.400 | 0.606 |
+| supply current with PD high | uA | at most 3 (binds at ff_hot only) | 0.592 | 2.00 | 0.767 | 0.570 | 0.572 | 0.992 |
+
+### Whole circuit, output noise
+
+| Figure | Unit | Limit | slow_filter | fast_hot_low | slow_devices | fast_devices | tt_cold | tt_hot |
+|---|---|---|---|---|---|---|---|---|
+| output noise, 10 kHz to 10 MHz | uVrms | at most 300 | 264 | 240 | 195 | 220 | 208 | 253 |
+| bias cell's share of the output noise | uVrms |  | 53.4 | 51.5 | 40.6 | 43.5 | 41.7 | 52.0 |
 
 ### Whole circuit, wake-up
 
 | Figure | Unit | Limit | slow_filter | fast_hot_low | slow_devices | fast_devices | tt_cold | tt_hot |
 |---|---|---|---|---|---|---|---|---|
-| wake-up, larger of 1 uA and 50 uA | us | at most 2, at most 1 (stretch) | 0.883 | 0.731 | 0.729 | 0.872 | 0.797 | 0.799 |
-| wake-up at 1 uA | us |  | 0.883 | 0.726 | 0.729 | 0.872 | 0.797 | 0.797 |
-| wake-up at 50 uA | us |  | 0.874 | 0.731 | 0.722 | 0.860 | 0.787 | 0.799 |
-| READY after VOUT settled, smaller of the two | us | at least 0, at least 0 (binds at ss_cold only, our own) | 0.143 | 0.295 | 0.296 | 0.153 | 0.228 | 0.226 |
-| READY after VOUT settled at 1 uA | us |  | 0.143 | 0.299 | 0.296 | 0.153 | 0.228 | 0.228 |
-| READY after VOUT settled at 50 uA | us |  | 0.152 | 0.295 | 0.304 | 0.166 | 0.238 | 0.226 |
-| settled DC transimpedance | kOhm | 8.5 to 11.5 | 11.1 | 9.10 | 8.83 | 10.8 | 9.79 | 10.1 |
-| supply current, 50 uA input | mA | at most 1.2 (binds at tt only) | 0.751 | 0.755 | 0.744 | 0.748 | 0.744 | 0.754 |
+| wake-up, larger of 1 uA and 50 uA | us | at most 2, at most 1 (stretch) | **1.16** | 0.740 | 0.733 | 0.880 | 0.803 | 0.814 |
+| wake-up at 1 uA | us |  | 1.16 | 0.740 | 0.733 | 0.880 | 0.803 | 0.814 |
+| wake-up at 50 uA | us |  | 0.876 | 0.732 | 0.722 | 0.861 | 0.788 | 0.801 |
+| READY after VOUT settled, smaller of the two | us | at least 0, at least 0 (binds at ss_cold only, our own) | 0.0704 | 0.485 | 0.492 | 0.346 | 0.422 | 0.412 |
+| READY after VOUT settled at 1 uA | us |  | 0.0704 | 0.485 | 0.492 | 0.346 | 0.422 | 0.412 |
+| READY after VOUT settled at 50 uA | us |  | 0.349 | 0.493 | 0.503 | 0.364 | 0.437 | 0.424 |
+| settled DC transimpedance | kOhm | 8.5 to 11.5 | 11.1 | 9.13 | 8.85 | 10.8 | 9.82 | 10.1 |
+| supply current, 50 uA input | mA | at most 1.2 (binds at tt only) | 0.751 | 0.754 | 0.744 | 0.748 | 0.744 | 0.754 |
 
 ### Whole circuit, distortion
 
 | Figure | Unit | Limit | slow_filter | fast_hot_low | slow_devices | fast_devices | tt_cold | tt_hot |
 |---|---|---|---|---|---|---|---|---|
-| THD, 500 kHz, 0.5 Vpp | dB | at most -45 | -50.6 | -53.4 |  |  |  |  |
+| THD, 500 kHz, 0.5 Vpp | dB | at most -45 | -52.4 | -55.7 |  |  |  |  |
 
 ## Misses and failed runs
 
-At slow_filter, dvcc1_loop.zphase_deg (phase of i_Z/v_Y at f0, worst Z) reads -1.63 deg against -1 to 1 deg, so it misses the row dvcc1_zphase, a stretch row that gates nothing.
+At slow_filter, dvcc1_loop.zphase_deg (phase of i_Z/v_Y at f0, worst Z) reads -2.47 deg against -1 to 1 deg, so it misses the row dvcc1_zphase, a stretch row that gates nothing.
 
-At fast_hot_low, dvcc1_loop.zphase_deg (phase of i_Z/v_Y at f0, worst Z) reads -1.67 deg against -1 to 1 deg, so it misses the row dvcc1_zphase, a stretch row that gates nothing.
+At fast_hot_low, dvcc1_loop.zphase_deg (phase of i_Z/v_Y at f0, worst Z) reads -2.46 deg against -1 to 1 deg, so it misses the row dvcc1_zphase, a stretch row that gates nothing.
 
-At tt_hot, dvcc1_loop.zphase_deg (phase of i_Z/v_Y at f0, worst Z) reads -1.65 deg against -1 to 1 deg, so it misses the row dvcc1_zphase, a stretch row that gates nothing.
+At slow_devices, dvcc1_loop.zphase_deg (phase of i_Z/v_Y at f0, worst Z) reads -1.23 deg against -1 to 1 deg, so it misses the row dvcc1_zphase, a stretch row that gates nothing.
 
-At fast_hot_low, dvcc2_loop.zphase_deg (phase of i_Z/v_Y at f0) reads -1.01 deg against -1 to 1 deg, so it misses the row dvcc2_zphase, a stretch row that gates nothing.
+At tt_hot, dvcc1_loop.zphase_deg (phase of i_Z/v_Y at f0, worst Z) reads -2.46 deg against -1 to 1 deg, so it misses the row dvcc1_zphase, a stretch row that gates nothing.
+
+At slow_filter, dvcc2_loop.zphase_deg (phase of i_Z/v_Y at f0) reads -1.30 deg against -1 to 1 deg, so it misses the row dvcc2_zphase, a stretch row that gates nothing.
+
+At fast_hot_low, dvcc2_loop.zphase_deg (phase of i_Z/v_Y at f0) reads -1.59 deg against -1 to 1 deg, so it misses the row dvcc2_zphase, a stretch row that gates nothing.
+
+At tt_hot, dvcc2_loop.zphase_deg (phase of i_Z/v_Y at f0) reads -1.44 deg against -1 to 1 deg, so it misses the row dvcc2_zphase, a stretch row that gates nothing.
+
+At slow_filter, wake.t_wake_us (wake-up, larger of 1 uA and 50 uA) reads 1.16 us against at most 1 us, so it misses the row wake_fast, a stretch row that gates nothing.
 
 `make crossings` ends with an error when a run fails or a row that binds at every corner is missed. A stretch row, or a row that the specification binds at fewer corners, is written down here and does not fail it.
