@@ -320,6 +320,16 @@ lighter as drawn than as estimated.
   whose drive is VDD minus VDDD. The detector's threshold under mismatch was not run.
 - **The supply bench's post stopped on "time must rise"** at ss_cold: two time points of the 117 us
   record agreed to the 11 digits that wrdata writes by default. The configuration now sets numdgt to 15.
+- **Operating points failed under mismatch** (CI on 6ded1ad: q_mismatch at ss_cold, sample 11,
+  "Transient op failed"). D was a weak node: a 0.3 by 12 um sense device against a 0.15 by 160 um leak,
+  with the MIM capacitor's plate resistor of about 55 mOhm on D, stalled gmin and source stepping in
+  some samples. Tried without success: a nodeset on VDDD_OK (broke the DVCC1 loop bench at ss_cold),
+  the level shifter's series switches in the other order, an output-gated shifter (more samples failed),
+  and solver options. The fix: sense device 1.2 by 12 um, leak 0.3 by 80 um, and the capacitor turned
+  so that its plate resistor sits on VDD. All 90 ac and 30 offset samples then converge (the ac and
+  offset benches at each locked corner, run outside CI before the commit); 3 of them still need
+  ngspice's transient fallback, which the sign-off notes. The thresholds stay inside their rows: release
+  at most 0.924 V and hold at least 0.615 V over the corners and crossings (lshift bench).
 
 ## ADC load
 
