@@ -19,7 +19,7 @@ XMc PC nref VSS VSS sg13_hv_nmos w=2.5u l=2u as=0.85p ad=0.85p ps=5.68u pd=5.68u
 XMpct PC PC ps VDD sg13_hv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; PC unit density
 XMpcb ps PC VDD VDD sg13_hv_pmos w=1.6u l=2.4u as=0.544p ad=0.544p ps=3.88u pd=3.88u ; triode, sets the source drains
 
-* PB reference branch, two units so that the line settles twice as fast
+* PB reference, two units
 XMd xd nref VSS VSS sg13_hv_nmos w=10u l=2u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; 2 NB units
 XMdc pb0 NC xd VSS sg13_hv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; 2 NC units
 XMpb xp pb0 VDD VDD sg13_hv_pmos w=32u l=2u ng=2 as=10.88p ad=6.08p ps=65.36u pd=32.76u ; 2 PB units, wide-swing diode
@@ -38,7 +38,7 @@ XMbnr nref PREB nref VSS sg13_hv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u
 
 * PB filter, with the DVCC gates as its capacitor
 XRpb pb0 PB VSS rhigh w=0.5e-6 l=200e-6
-XMbp pb0 PREB PB VDD sg13_hv_pmos w=3u l=0.5u as=1.02p ad=1.02p ps=6.68u pd=6.68u ; wide, so that PB meets pb0 before release at ss and 125 C
+XMbp pb0 PREB PB VDD sg13_hv_pmos w=3u l=0.5u as=1.02p ad=1.02p ps=6.68u pd=6.68u ; wide; PB settles before PRE
 XMbpd PB PRE PB VDD sg13_hv_pmos w=1.5u l=0.5u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; half-size dummy
 XMbpr pb0 PRE pb0 VDD sg13_hv_pmos w=1.5u l=0.5u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; half-size dummy
 

@@ -3,17 +3,16 @@
 
 * input pair and mirror
 XMt tail NB VSS VSS sg13_hv_nmos w=30u l=2u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u ; 6 NB units
-XM1 G Y tail VSS sg13_hv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; small, so that XS loads X lightly
+XM1 G Y tail VSS sg13_hv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; small; light load on X
 XM2 D XS tail VSS sg13_hv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 XM3 D D VDD VDD sg13_hv_pmos w=8u l=0.45u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; short for a fast mirror pole
 XM4 G D VDD VDD sg13_hv_pmos w=8u l=0.45u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 
 * compensation
 XRz G cz VSS rppd w=2e-6 l=13e-6
-XCc VDD cz cap_cmim w=24e-6 l=24e-6 ; large for the cell alone, where X carries only R1
+XCc VDD cz cap_cmim w=24e-6 l=24e-6 ; large; cell-alone stability
 
-* The Z output also copies the current into Cx, a lead that cancels the follower's lag at f0. It is a
-* MIM part so that it tracks Cc over the corners.
+* X node capacitor, lead at f0
 XCx X VSS cap_cmim w=8.1e-6 l=8.1e-6
 
 * X stage
@@ -29,7 +28,7 @@ XMfd fd F VSS VSS sg13_hv_nmos w=10u l=0.8u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10
 XMfdc F NC fd VSS sg13_hv_nmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; wide-swing diode
 XMfo fo F VSS VSS sg13_hv_nmos w=10u l=0.8u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 XMfoc ZN NC fo VSS sg13_hv_nmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-XMps psp PB VDD VDD sg13_hv_pmos w=48u l=2u ng=4 as=12.72p ad=9.12p ps=74.12u pd=49.52u ; 3 PB units, cancel the quiescent current
+XMps psp PB VDD VDD sg13_hv_pmos w=48u l=2u ng=4 as=12.72p ad=9.12p ps=74.12u pd=49.52u ; 3 PB units; cancels quiescent
 XMpsc ZN PC psp VDD sg13_hv_pmos w=48u l=0.5u ng=4 as=12.72p ad=9.12p ps=74.12u pd=49.52u
 
 * power-down

@@ -7,7 +7,7 @@ XMPI AB A VDDD VDDD sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.381p ad=0.381p ps=2.9
 XMNI AB A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.252p ad=0.252p ps=2.16u pd=2.16u $ kit buf_1 output sizes
 
 * Pull-downs
-XMN1 NB A S1 VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ beats the load at ss_cold on VDDD
+XMN1 NB A S1 VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ beats load at ss_cold
 XMN2 N AB S2 VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as XMN1
 
 * Pull-downs cut while VDDD is not good
@@ -19,7 +19,7 @@ XMH NB HIGH VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd
 XML N LOW VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ Y low
 
 * Cross-coupled loads
-XMP1 NB N VDD VDD sg13_hv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ long and narrow, so the pull-downs win
+XMP1 NB N VDD VDD sg13_hv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ weak; pull-downs win
 XMP2 N NB VDD VDD sg13_hv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as XMP1
 
 * Output inverters
