@@ -49,6 +49,9 @@ FIGURES = [
     ("startup", "pre_kick_pct", "largest branch-current step at PRE's release", None),
     ("lshift", "t_delay_ns", "delay, 0.1 pF load", None),
     ("lshift", "ileak_na", "static supply current", None),
+    ("lshift", "vddd_on_v", "VDDD-good release, VDDD rising", None),
+    ("lshift", "vddd_off_v", "VDDD-good hold, VDDD falling", None),
+    ("lshift", "idetector_na", "VDDD-good detector current", None),
     ("standby", "ipd_ua", "supply current with PD high", None),
     ("noise", "vn_uvrms", "output noise, 10 kHz to 10 MHz", None),
     ("noise", "vn_bias_uvrms", "bias cell's share of the output noise", None),
@@ -64,7 +67,7 @@ FIGURES = [
 ]
 
 UNITS = {"deg": "deg", "ff": "fF", "ua": "uA", "mohm": "MOhm", "pct": "%", "mhz": "MHz", "us": "us",
-         "ns": "ns", "na": "nA", "kohm": "kOhm", "ma": "mA", "db": "dB", "uvrms": "uVrms"}
+         "ns": "ns", "na": "nA", "kohm": "kOhm", "ma": "mA", "db": "dB", "uvrms": "uVrms", "v": "V"}
 
 
 class ReportError(Exception):

@@ -4,7 +4,7 @@
 
 The locked corners pair slow devices with slow passives, cold and low supply (ss_cold), and fast devices with fast passives, heat and high supply (ff_hot). These runs take the remaining crossings of the specification's ranges once, outside CI, with each block's shortest bench, the noise and wake benches at every crossing and the thd bench at the two 3.0 V, 125 C crossings. The hold cell has no bench of its own, so the standby bench (hold switches closed) and the wake bench (their release) stand for it.
 
-The runs were made on commit 3dd678d, by `make crossings` with the configuration crossings/crossings.toml, 50 runs of `signoff sim`, 3 at a time, each on one thread. They took 23 minutes. Both DVCCs were simulated as extracted from their drawn layouts (capacitance only), and the other blocks as schematics.
+The runs were made on commit 5c70012, by `make crossings` with the configuration crossings/crossings.toml, 50 runs of `signoff sim`, 3 at a time, each on one thread. They took 25 minutes. Both DVCCs were simulated as extracted from their drawn layouts (capacitance only), and the other blocks as schematics.
 
 | Crossing | Process | VDD | Temp | Passives |
 |---|---|---|---|---|
@@ -67,12 +67,15 @@ Each figure is the one that the bench prints, with the limit of its row where on
 |---|---|---|---|---|---|---|---|---|
 | delay, 0.1 pF load | ns | at most 10 (our own) | 3.59 | 2.33 | 1.45 | 1.08 | 1.45 | 2.25 |
 | static supply current | nA |  | 0.185 | 1.27 | 0.0828 | 0.0908 | 0.0760 | 0.453 |
+| VDDD-good release, VDDD rising | V | at most 1 (our own) | 0.698 | 0.629 | 0.924 | 0.849 | 0.856 | 0.699 |
+| VDDD-good hold, VDDD falling | V | at least 0.6 (our own) | 0.679 | 0.615 | 0.911 | 0.837 | 0.843 | 0.683 |
+| VDDD-good detector current | nA |  | 66.8 | 83.3 | 173 | 211 | 153 | 94.8 |
 
 ### Hold switches in power-down (standby bench)
 
 | Figure | Unit | Limit | slow_filter | fast_hot_low | slow_devices | fast_devices | tt_cold | tt_hot |
 |---|---|---|---|---|---|---|---|---|
-| supply current with PD high | uA | at most 3 (binds at ff_hot only) | 0.592 | 2.00 | 0.767 | 0.570 | 0.572 | 0.992 |
+| supply current with PD high | uA | at most 3 (binds at ff_hot only) | 0.641 | 2.06 | 0.884 | 0.713 | 0.675 | 1.06 |
 
 ### Whole circuit, output noise
 
@@ -92,7 +95,7 @@ Each figure is the one that the bench prints, with the limit of its row where on
 | READY after VOUT settled at 1 uA | us |  | 0.0704 | 0.485 | 0.492 | 0.346 | 0.422 | 0.412 |
 | READY after VOUT settled at 50 uA | us |  | 0.349 | 0.493 | 0.503 | 0.364 | 0.437 | 0.424 |
 | settled DC transimpedance | kOhm | 8.5 to 11.5 | 11.1 | 9.13 | 8.85 | 10.8 | 9.82 | 10.1 |
-| supply current, 50 uA input | mA | at most 1.2 (binds at tt only) | 0.751 | 0.754 | 0.744 | 0.748 | 0.744 | 0.754 |
+| supply current, 50 uA input | mA | at most 1.2 (binds at tt only) | 0.751 | 0.755 | 0.744 | 0.748 | 0.744 | 0.754 |
 
 ### Whole circuit, distortion
 
