@@ -87,11 +87,15 @@ def thd_spectrum(spec, label, out, corner="ss_cold"):
 def noise_density(spec, label, out):
     figure, axes = new_figure()
     for corner in CORNERS:
-        freq, density = columns(spec / "noise" / corner / "noise_density.txt", 2)
-        axes.loglog(freq, density * 1e9, color=COLOURS[corner], label=corner)
+        for temp, style in (("-40", ":"), ("27", "--"), ("125", "-")):
+            path = spec / "noise" / f"{corner}_temp_{temp}" / "noise_density.txt"
+            freq, density = columns(path, 2)
+            axes.loglog(freq, density * 1e9, color=COLOURS[corner], linestyle=style,
+                        label=f"{corner}, {temp} C")
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("output noise (nV/sqrt(Hz))")
-    axes.legend(fontsize=8)
+    axes.set_ylim(25, 400)
+    axes.legend(fontsize=7, ncol=3, loc="lower left")
     save(figure, out / "plot_noise.png", label)
 
 
