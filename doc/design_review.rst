@@ -192,7 +192,8 @@ a run.
        with READY high.
      - risks standby_current
      - A VDDD-good detector on VDD holds both level shifters in the power-down state while VDDD is
-       below about 0.7 to 0.9 V, and resets the sequencer (input VDDD_OK) together with PD.
+       below its threshold (0.62 to 0.92 V over the locked corners and the crossings, lshift bench),
+       and resets the sequencer (input VDDD_OK) together with PD.
      - supply bench at every corner (rows standby_vddd_absent, ready_margin_vddd_late and
        ready_margin_vddd_dropout); the detector's thresholds in the lshift bench (vddd_good_release,
        vddd_good_hold); the sequencer's testbench and reset test with VDDD_OK

@@ -250,7 +250,7 @@ still longer L at W/L 6 buys little more.
   tried (Cc, Cx, Rz, the pair's width, the X array's length) trades about 0.1 deg of zphase for a degree
   of loop margin, and DVCC1's margin at ss_cold is the limit. DVCC1's three outputs span 2.2 deg over
   the corners, so they cannot all lie within 1 deg of zero with this X array. The rows are stretch rows,
-  and Q stays within 0.94 to 1.05 under mismatch at every corner.
+  and Q stays within 0.93 to 1.05 under mismatch at every corner (CI run on 5c70012).
 
 ## Second drawing of the DVCCs
 
@@ -291,9 +291,8 @@ Extracted net capacitance of the second drawing with the final sizes, every capa
 | F | 26.0 | 18.0 | 5 |
 
 G holds more than its estimate, since the four longer gates of DVCC1's X array spread over a wider
-array. The extracted loops still read more than the schematic with its estimates (DVCC1 68.2, 65.8 and
-66.9 deg against 69.3, 66.9 and 67.8), because F and the loads on the other side of the break are
-lighter as drawn than as estimated.
+array. The extracted DVCC1 loop reads about 1 deg under the schematic with its estimates (68.2, 65.8
+and 66.9 deg against 69.3, 66.9 and 67.8 at tt, ss_cold and ff_hot).
 
 ## Supply order
 
