@@ -240,8 +240,8 @@ ptap1, ntap1) through KLayout's Python module, and places and wires them by coor
 build/gds/dvcc1.gds and build/gds/dvcc2.gds, which are not committed.
 
 Each cell is a stack of five bands, one kind of device in each, with a tap strip between bands: the bias
-sources with the flip mirror, the bias cascodes, the input pair in a guard ring of its own with Rz and
-Cc beside it, the output cascodes, and the X array. The X device and its three copies (DVCC1) or one copy
+sources with the flip mirror, the bias cascodes, the input pair in a guard ring of its own beside Rz
+with Cc over it, the output cascodes, and the X array. The X device and its three copies (DVCC1) or one copy
 (DVCC2) form one common-centroid array with dummies at both ends, since their ratio is the Z current
 gain. The input pair, XM3/XM4 and the flip mirrors are drawn ABBA with dummies at both ends. No Metal3
 crosses a transistor; risers run in lanes between device groups. X and XS stay at least 14.6 um (DVCC1)
