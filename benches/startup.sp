@@ -8,14 +8,15 @@ Xmirror ibias vref vref 0 bench_bias_mirror
 Vmid mid0 0 {vdd/2}
 Rmid mid0 mid 10
 
-* EN rises at 100 ns from power-down, PRE falls 300 ns later
+* EN rises at 100 ns from power-down. PRE falls 600 ns later, past the row's 0.5 us, so that a branch
+* that has not settled reads over the limit instead of the window's end.
 Ven en0 0 pwl(0 0 100n 0 101n {vdd})
 Ren en0 en 1k
 Venb enb0 0 pwl(0 {vdd} 100n {vdd} 101n 0)
 Renb enb0 enb 1k
-Vpre pre0 0 pwl(0 {vdd} 400n {vdd} 401n 0)
+Vpre pre0 0 pwl(0 {vdd} 700n {vdd} 701n 0)
 Rpre pre0 pre 1k
-Vpreb preb0 0 pwl(0 0 400n 0 401n {vdd})
+Vpreb preb0 0 pwl(0 0 700n 0 701n {vdd})
 Rpreb preb0 preb 1k
 
 * bias cell, mid-rail stand-in diode on IMID
@@ -57,8 +58,8 @@ tran 0.5n 2.5u
 let worst = 0
 let kick = 0
 let recover = 0
-let before_pre = time lt 400n
-let after_pre = time ge 400n
+let before_pre = time lt 700n
+let after_pre = time ge 700n
 foreach branch i(vim) i(vpn) i(vpp) i(vd1) i(vd2)
   let current = $branch
   let final = current[length(current)-1]
@@ -73,7 +74,7 @@ foreach branch i(vim) i(vpn) i(vpp) i(vd1) i(vd2)
   if excursion > kick
     let kick = excursion
   end
-  let back = vecmax(time*outside*after_pre) - 400n
+  let back = vecmax(time*outside*after_pre) - 700n
   if back > recover
     let recover = back
   end

@@ -85,9 +85,16 @@ def thd_spectrum(spec, label, out, corner="ss_cold"):
 
 
 def noise_density(spec, label, out):
+    points = {corner: [] for corner in CORNERS}
+    for where, _ in row_values(spec, "noise"):
+        corner, temp = where.split()[0], where.split("temp=")[1]
+        points[corner].append(temp)
+    for corner in CORNERS:
+        if not points[corner]:
+            raise MeasureError(f"values.csv holds no noise point at {corner}")
     figure, axes = new_figure()
     for corner in CORNERS:
-        for temp, style in (("-40", ":"), ("27", "--"), ("125", "-")):
+        for temp, style in zip(sorted(points[corner], key=float), (":", "--", "-", "-.")):
             path = spec / "noise" / f"{corner}_temp_{temp}" / "noise_density.txt"
             freq, density = columns(path, 2)
             axes.loglog(freq, density * 1e9, color=COLOURS[corner], linestyle=style,
@@ -99,16 +106,19 @@ def noise_density(spec, label, out):
     save(figure, out / "plot_noise.png", label)
 
 
-def q_mismatch(spec, label, out):
-    samples = {corner: [] for corner in CORNERS}
+def row_values(spec, name):
+    """(where, value) of every point of one row in the run's values.csv."""
     path = spec / "values.csv"
     if not path.exists():
         raise MeasureError(f"{path} is missing")
     with open(path) as table:
-        for row in csv.DictReader(table):
-            if row["row"] == "q_mismatch":
-                corner = row["where"].split()[0]
-                samples[corner].append(float(row["value"]))
+        return [(row["where"], float(row["value"])) for row in csv.DictReader(table) if row["row"] == name]
+
+
+def q_mismatch(spec, label, out):
+    samples = {corner: [] for corner in CORNERS}
+    for where, value in row_values(spec, "q_mismatch"):
+        samples[where.split()[0]].append(value)
     figure, axes = new_figure()
     bins = np.linspace(0.85, 1.15, 31)
     for corner in CORNERS:

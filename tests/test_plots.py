@@ -16,3 +16,15 @@ def test_q_samples_without_a_corner_fail(tmp_path, capsys):
         assert "ss_cold" in str(error)
     else:
         raise AssertionError("a corner without samples was plotted")
+
+
+def test_noise_without_a_corner_fails(tmp_path):
+    spec = tmp_path / "spec"
+    spec.mkdir()
+    (spec / "values.csv").write_text("row,where,value,unit,netlist\nnoise,tt temp=27,228.0,uVrms,schematic\n")
+    try:
+        plots.noise_density(spec, "test", tmp_path)
+    except plots.MeasureError as error:
+        assert "ss_cold" in str(error)
+    else:
+        raise AssertionError("a corner without noise points was plotted")

@@ -136,9 +136,9 @@ holds itself.
 | VDDD-good release | VDDD rising over 1 ms | 0.695 | 0.795 | 0.856 | V | at most 1, own | X |
 | VDDD-good hold | VDDD falling over 1 ms | 0.680 | 0.780 | 0.841 | V | at least 0.6, own | X |
 | VDDD-good detection delay | VDDD falling from full to 0 V in 0.5 us, from half VDDD to GOOD at half VDD | 0.271 | 0.281 | 0.323 | us | | X |
-| Bias start-up | EN to every branch within 2%, up to PRE's release | 0.111 | 0.155 | 0.155 | us | at most 0.5 | X |
+| Bias start-up | EN to every branch within 2%, PRE released 0.6 us after EN | 0.111 | 0.155 | 0.155 | us | at most 0.5 | X |
 | Step at PRE's release | largest branch current step, % of its final value | 2.9 | 3.3 | 3.8 | % | | X |
-| Settling after PRE's release | back within 2% | | 0.001 | | us | | X |
+| Settling after PRE's release | back within 2%, on a 0.5 ns print step | | 0.001 | | us | | X |
 | Mid-rail buffer phase margin | in the circuit | 89.1 | 95.1 | 99.7 | deg | at least 60 | X |
 | DVCC1 follower phase margin | in the circuit, last falling crossing | 65.8 | 68.2 | 68.2 | deg | at least 60 | X |
 | DVCC2 follower phase margin | in the circuit, last falling crossing | 75.0 | 76.4 | 77.6 | deg | at least 60 | X |
@@ -309,7 +309,7 @@ file and run the model alone:
     python3 -m rumba.model doc/model/tt.toml
 
 doc/model/ holds the parameters that the CI run named above fitted at each corner, copied from its run
-folders. `make sweep` runs the model bench over temperature and supply outside CI and writes "The model
+folders by `make datasheet-plots`, which also draws the curves below. `make sweep` runs the model bench over temperature and supply outside CI and writes "The model
 over temperature and supply" (doc/sweep.md), which is still from commit fe7e79f, before the DVCCs were
 resized and drawn again.
 

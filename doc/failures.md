@@ -386,3 +386,8 @@ below were met while building the model bench.
   so the analog blocks started with PRE low and EN low, and the following reset dumped charge into the tap.
   PRE now leaves the d_cosim model through the kit's inverter cell, as it leaves the synthesised sequencer,
   so the starting point is the power-down state.
+- **The start-up window that ended at PRE could not fail its row.** With PRE released 300 ns after EN,
+  as the sequencer does, a branch that had not settled by PRE still read at most 0.3 us against the
+  row's 0.5 us. The bench now releases PRE 600 ns after EN, past the limit, so that an unsettled branch
+  reads over it; the figure at tt stayed 0.155 us (startup bench at tt, outside CI), and the step at
+  PRE's release moved from 3.33 to 3.35%.
