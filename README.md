@@ -52,7 +52,7 @@ With C1 = C2 = 4 pF and R1 = R2 = R3 = 10 kOhm,
 
 ## Results
 
-All figures below come from one run of .ci/run on a clean clone at commit 5c70012, with
+All figures below come from one run of .ci/run on a clean clone at commit 960613f, with
 PATH=/usr/local/bin:/usr/bin:/bin and an empty HOME, which ran `signoff run` on
 signoff/rumba_biquad.toml, signoff/dvcc1.toml and signoff/dvcc2.toml. DVCC1 and DVCC2 were simulated as
 extracted from their drawn layouts (capacitance only), and the other blocks as schematics with the top
@@ -86,7 +86,7 @@ are not built yet. The datasheet gives every figure with its minimum, typical an
 | DVCC2 follower phase margin, in the circuit (deg) | 60 | 76.4 | 75.0 | 77.6 | dvcc2_loop |
 | DVCC1 phase of i_Z/v_Y at f0, worst Z (deg) | +-1 (own, stretch) | -1.46 (missed) | -0.86 | -2.45 (missed) | dvcc1_loop |
 | DVCC2 phase of i_Z/v_Y at f0 (deg) | +-1 (own, stretch) | -0.50 | +0.21 | -1.56 (missed) | dvcc2_loop |
-| bias start-up, EN to every branch within 2% (us) | 0.5 | 0.155 | 0.111 | 0.147 | startup |
+| bias start-up, EN to every branch within 2% (us) | 0.5 | 0.155 | 0.111 | 0.148 | startup |
 | level-shifter delay (ns) | 10 (own) | 1.77 | 2.53 | 1.70 | lshift |
 | VDDD-good release, VDDD rising (V) | at most 1 (own) | 0.795 | 0.856 | 0.695 | lshift |
 | VDDD-good hold, VDDD falling (V) | at least 0.6 (own) | 0.780 | 0.841 | 0.680 | lshift |
