@@ -107,11 +107,13 @@ in "Design failures" (doc/failures.md), and the review's findings in doc/design_
 
 ## Getting started
 
-Two commands set up a fresh machine with the PDK under PDK_ROOT, ngspice, Icarus Verilog and `signoff`.
-The first runs the main job at typical (the response, wake-up and noise of the whole circuit), the second
-runs the tests of the measurement code:
+On a machine with the PDK under PDK_ROOT (/opt/pdk unless set), ngspice, Icarus Verilog and `signoff`,
+two commands do the rest. The first runs the main job at typical (the response, wake-up and noise of the
+whole circuit), and the second runs the tests of the measurement code. Each first makes a venv in
+build/venv from the system's python3 with the packages of requirements.txt, and every Python step of the
+make targets, the benches' post scripts among them, runs in that venv.
 
-    python3 -m pip install -r requirements.txt && make typical
+    make typical
     make test
 
 `make typical` leaves each bench's deck and log under build/signoff/, and each run's table in
@@ -124,7 +126,7 @@ the specification's locked limits (signoff/rumba_biquad.limits.toml, included by
 `signoff run signoff/rumba_biquad.toml` runs every bench at tt, ss_cold and ff_hot, the mismatch samples,
 the model bench, the sequencer's testbench, reset test and flow, and the planted faults. Its last line is
 the verdict, and only SIGNOFF PASS is signed off. Anything still open stands in signoff/pending with its
-reason. CI (.ci/run) installs what it uses into its own venv, builds the sequencer model, both DVCC
+reason. CI (.ci/run) installs what it uses into the same venv, builds the sequencer model, both DVCC
 layouts and the sequencer's gate-level netlist, runs our own rule script and the tests, runs
 `signoff run` on each configuration in signoff/ (the whole circuit, DVCC1 and DVCC2) and prints
 signoff/pending. Three records are too long for CI and are run by make targets, with their results
