@@ -1,18 +1,5 @@
-* monitor: thresholds, timers, the fast path and the current of the supply monitor
+* monitor: timers and fast path of the supply monitor, and VDDD_OK without VDD
 .include ../cells/midrail.spice
-
-* Thresholds
-* VDD rises and falls over 500 us with VDDD up, and VDDD over 200 us with VDD up, slow against the
-* monitor's own lag. The VDD figures are read at the VDD sense's output, since GOOD follows it after
-* the release delay.
-VRAMP vdd_ramp 0 pwl(0 0 10u 0 510u {vdd+0.2} 560u {vdd+0.2} 1.06m 0)
-VRAMPD vddd_ramp_fixed 0 {vddd}
-XRAMP good_r goodb_r ok_r tap_r vddd_ramp_fixed vdd_ramp 0 monitor
-CTAPR tap_r 0 1.35p
-VDRAMP vddd_ramp 0 pwl(0 0 400u 0 600u {vddd} 650u {vddd} 850u 0)
-VDRAMPD vdd_fixed 0 {vdd}
-XDRAMP good_d goodb_d ok_d tap_d vddd_ramp vdd_fixed 0 monitor
-CTAPD tap_d 0 1.35p
 
 * Timers and the fast path
 * VDD comes up in 1 us with VDDD up and the mid-rail divider on the tap. Once GOOD is high, VDD dips to
@@ -33,23 +20,15 @@ CTAPA tap_a 0 1.35p
 .csparam dip_start={0.9*vdd}
 
 .control
-tran 20n 1.1m 0 100n
-
-* VDD sense
-* The sense's output swings from 0 V to VDD, which is above 2 V wherever it switches, so a hold under
-* 1 V reads as 1 V.
-meas tran vdd_on_v find v(vdd_ramp) when v(xramp.vok)=1.0 rise=1
-meas tran vdd_off_v find v(vdd_ramp) when v(xramp.vok)=1.0 fall=1
-let vdd_hysteresis_v = vdd_on_v - vdd_off_v
-print vdd_hysteresis_v
-
-* VDDD sense, at GOOD
-meas tran vddd_on_v find v(vddd_ramp) when v(good_d)=$&half_vdd rise=1
-meas tran vddd_off_v find v(vddd_ramp) when v(good_d)=$&half_vdd fall=1
+tran 20n 110u 0 100n
 
 * Timers, from the VDD sense's release
 meas tran t_charge trig v(xstep.charge) val=$&half_vdd rise=1 targ v(xstep.charge) val=$&half_vdd fall=1
 meas tran t_release trig v(xstep.vok) val=$&half_vdd rise=1 targ v(good_s) val=$&half_vdd rise=1
+meas tran tap_charged find v(tap_s) when v(xstep.charge)=$&half_vdd fall=1
+meas tran tap_settled avg v(tap_s) from=55u to=59u
+let tap_step_mv = (tap_settled - tap_charged) * 1e3
+print tap_step_mv
 let t_charge_us = t_charge * 1e6
 let t_release_us = t_release * 1e6
 print t_charge_us t_release_us
@@ -67,10 +46,5 @@ meas tran ok_absent avg v(ok_a) from=100u to=110u
 let vddd_ok_absent = ok_absent / $&vddd_level
 print vddd_ok_absent
 
-* Own current, both pins, with VDDD settled at its level
-meas tran idle_vdd avg i(vdrampd) from=630u to=650u
-meas tran idle_vddd avg i(vdramp) from=630u to=650u
-let monitor_current_ua = -(idle_vdd + idle_vddd) * 1e6
-print monitor_current_ua
 .endc
 .end

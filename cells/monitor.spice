@@ -12,6 +12,12 @@ XMdi1n dok dd VSS VSS sg13_hv_nmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u
 * VDD/2 from two matched long PMOS diodes, each in its own well, is compared with VDDD itself, so the
 * release sits near twice VDDD whatever the corner does to the thresholds. Each diode must still conduct
 * at about 1.1 V and -40 C, where a stack of four is dead and the tap follows only its capacitances.
+* Once released, XMdsw shortens the upper diode, which lifts the tap and sets the hold 0.2 to 0.3 V lower.
+* The two capacitors hold the tap at VDD/2 on fast edges and while XMdsw switches. Without them ngspice
+* stops on a time step too small in about one mismatch sample in 90.
+XCsgu VDD sg cap_cmim w=8u l=8u $ 96 fF
+XCsgd sg VSS cap_cmim w=8u l=8u $ as XCsgu
+XMdsw div1 vokb VDD VDD sg13_hv_pmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ shorts half the upper diode once released
 XMdiv1a div1 sg VDD VDD sg13_hv_pmos w=0.3u l=80u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMdiv1b sg sg div1 VDD sg13_hv_pmos w=0.3u l=80u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMdiv2a div2 VSS sg sg sg13_hv_pmos w=0.3u l=80u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -24,8 +30,6 @@ XMtail2 tail2 VDDD tail1 VSS sg13_hv_nmos w=0.3u l=80u ng=1 as=0.102p ad=0.102p 
 XMtail1 tail1 VDDD VSS VSS sg13_hv_nmos w=0.3u l=80u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMin1 cm sg vs VSS sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMin2 co VDDD vs VSS sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMhys cm sg vh VSS sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ widens XMin1 once released
-XMhyss vh vok vs VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMld1 cm cm VDD VDD sg13_hv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMld2 co cm VDD VDD sg13_hv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMout dv co VDD VDD sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ off once released
@@ -33,10 +37,6 @@ XMsink dv VDDD VSS VSS sg13_hv_nmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.2
 XMvpull dv dd VSS VSS sg13_hv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ holds dv low without VDDD
 XMvi1p vok dv VDD VDD sg13_hv_pmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMvi1n vok dv VSS VSS sg13_hv_nmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* XMcvok slows vok so that the loop through XMhyss switches over a few ns. Without it, or with a small
-* MIM part (whose 55 mOhm plate resistor leaves a femtosecond pole), ngspice stops on a time step too
-* small as VDD comes back.
-XMcvok VSS vok VSS VSS sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ gate capacitor
 XMvi2p vokb vok VDD VDD sg13_hv_pmos w=0.6u l=0.45u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMvi2n vokb vok VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
@@ -49,12 +49,13 @@ XMdip dip VDD mem mem sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u 
 XMdipl dip VDD VSS VSS sg13_hv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak while VDD is down
 
 * Tap charge
-* t1 ramps for 1.0 to 1.4 us after the VDD sense releases, and while it is low the tap is driven from a
-* 25 kOhm divider of its own.
+* t1 ramps for 1.2 to 1.7 us after the VDD sense releases, and while it is low the tap is driven from a
+* divider of two switches of about 50 kOhm each. An rppd divider behind the switches stopped ngspice as
+* the switches turned off.
 XMt1c t1 vokb VDD VDD sg13_hv_pmos w=0.3u l=80u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMt1r t1 vokb VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMt1x t1 dip VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMct1 VSS t1 VSS VSS sg13_hv_nmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ gate capacitor, about 0.25 pF
+XMct1 VSS t1 VSS VSS sg13_hv_nmos w=11u l=11u ng=1 as=3.74p ad=3.74p ps=22.68u pd=22.68u $ gate capacitor, about 0.3 pF
 XMt1ip t1b t1 VDD VDD sg13_hv_pmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMt1in t1b t1 VSS VSS sg13_hv_nmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMcnap chargeb vok VDD VDD sg13_hv_pmos w=0.6u l=0.45u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
@@ -63,10 +64,8 @@ XMcnan chargeb vok cna VSS sg13_hv_nmos w=0.6u l=0.45u ng=1 as=0.204p ad=0.204p 
 XMcnbn cna t1b VSS VSS sg13_hv_nmos w=0.6u l=0.45u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMcip charge chargeb VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMcin charge chargeb VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XRsrcp VDD srcp VSS rppd w=0.5u l=96u $ 50 kOhm
-XMsrcp srcp chargeb TAP VDD sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMsrcn TAP charge srcn VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ on-resistance as XMsrcp
-XRsrcn srcn VSS VSS rppd w=0.5u l=96u $ as the upper
+XMsrcp TAP chargeb VDD VDD sg13_hv_pmos w=1u l=1.8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ about 50 kOhm at mid-rail
+XMsrcn TAP charge VSS VSS sg13_hv_nmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as XMsrcp
 
 * Release delay
 * t2 takes 28 to 40 us to reach the Schmitt trigger's upper threshold, long enough for a 100 us VDD ramp to end.

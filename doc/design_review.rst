@@ -236,3 +236,75 @@ and prints its current as isensor_ua); the datasheet gave the ADC's 0.2 pF as a 
 benches put it between VOUT and VMID (the datasheet now describes the differential input that the
 benches model); and an excerpt of the kit's cell netlists lay among our own test inputs (it is now in
 tests/fixtures).
+
+Both supplies supervised
+------------------------
+
+The design with the VDDD-good detector was read again for the order in which a user powers it, and the
+plan of the supply monitor was read after it. Rows W1 to W3 were each reproduced with a run at tt; X1 to
+X4 come from hand calculation. The monitor is built and held to its own rows on its own benches, but it
+is not yet in the macro (see "Design failures", Supply monitor), so the cases of W1 to W3 are not covered
+yet and stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 12 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - VDDD up 20 us before VDD with PD low: VDDD_OK reads high with VDD at 0 V, the sequencer raises
+       READY, and READY stands over an unsettled VOUT for 26 us after VDD comes up (worst -385 mV). A
+       1 ms VDD ramp with VDDD up gives READY high from 2 us on.
+     - blocks safe power-up
+     - A supply monitor with a VDD sense beside the VDDD sense. VDDD_OK comes from GOOD through a VDDD
+       stage whose NMOS input is off with GOOD at 0 V.
+     - monitor bench: vddd_ok_vdd_absent at every corner. The supply-order cases with PD low are not
+       built yet (pending supply-order-pd-low)
+   * - W2
+     - VDD at 0 V for 20 us while awake: READY, EN and VDDD_OK stay high, and READY stands over an
+       unsettled VOUT for 25 us after VDD returns (worst -192 mV).
+     - blocks safe power-up
+     - The monitor drops GOOD, and so VDDD_OK, whenever the VDD sense holds, and GOOD returns only after
+       the release delay.
+     - monitor_trip bench: vdd_good_hold at every corner and under mismatch. Not yet in the macro
+       (pending monitor-in-macro)
+   * - W3
+     - The first wake after supply-up needs PD high for 60 us, and a dropout with PD low never gets that
+       wait: VMID was more than 1% off until 38 and 42.5 us.
+     - risks wake at power-up
+     - The tap is charged from a divider of its own for 1 to 2 us after the VDD sense releases, and GOOD
+       waits 28 to 40 us more. The datasheet keeps the 60 us rule until the monitor is in the macro.
+     - monitor bench: tap_charge_time at every corner (pending datasheet-supply)
+   * - X1
+     - A hold anywhere from 1.5 to 2.15 V passes, yet a 20 us dip to 2.2 V at ss_cold stops both
+       followers while READY stays high, and a 0.2 us dip to 1.0 V is shorter than the detector's 0.27 to
+       0.32 us reaction.
+     - risks READY over a wrong VOUT
+     - The hold follows VDDD (2.00 V at ss_cold and 2.37 V at ff_hot, against releases of 2.22 and 2.68 V).
+       A fast path holds the last VDD on a capacitor, and a dip of more than about a PMOS threshold pulls
+       GOOD low and VDDD_OK with it within 11 ns.
+     - monitor bench: vdd_dip_reset at every corner; monitor_trip bench: vdd_good_hold
+   * - X2
+     - A 1 ms VDD ramp to 3.6 V at ff_hot with a 2.9 V release raises READY while VDD has 0.7 V to
+       climb, and VOUT at 1 uA moves 0.35 mV against an 82 uV band.
+     - blocks the ramp row as first set
+     - GOOD's release delay of 28 to 40 us covers a ramp of up to 100 us. The datasheet must ask for PD
+       high until VDD is final on a slower supply.
+     - t_release_us printed by the monitor bench. The 100 us ramp case is not built yet
+       (pending supply-order-pd-low)
+   * - X3
+     - A tap bypass driven by GOOD would run whenever VDDD alone is absent, 20 to 41 uA against the 3 uA
+       of standby_vddd_absent.
+     - blocks standby_vddd_absent
+     - A one-shot started by the VDD sense's release, not by GOOD, which draws nothing once done.
+     - monitor bench: tap_charge_time; standby_vddd_absent once the monitor is in the macro
+   * - X4
+     - A sequencer count of the tap's settling adds 7 to 8 flops that PD must not clear, about 3.5 uA of
+       standby at ff_hot.
+     - blocks standby_current or wake
+     - No count in the sequencer; the one-shot and the release delay are in the monitor.
+     - seq_bench and seq_flow unchanged; standby_current

@@ -47,6 +47,7 @@ With C1 = C2 = 4 pF and R1 = R2 = R3 = 10 kOhm,
 | precharge and sensor-steering switches | cells/hold.spice |
 | 1.2 V to 3.3 V level shifter | cells/lshift.spice |
 | VDDD-good detector | cells/vgood.spice |
+| supply monitor: VDD and VDDD sense, tap charge, release delay and fast path (on its own benches, not yet in the top level) | cells/monitor.spice |
 | top level, with the passives and estimated wire loads | cells/rumba_biquad.spice |
 | sequencer | rtl/rumba_seq.sv |
 

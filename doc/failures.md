@@ -330,6 +330,52 @@ and 66.9 deg against 69.3, 66.9 and 67.8 at tt, ss_cold and ff_hot).
   ngspice's transient fallback, which the sign-off notes. The thresholds stay inside their rows: release
   at most 0.924 V and hold at least 0.615 V over the corners and crossings (lshift bench).
 
+## Supply monitor
+
+The supply monitor (cells/monitor.spice) was designed on its own benches, monitor_trip and monitor, run by
+`signoff sim` at tt, ss_cold and ff_hot. Figures below are from those runs on the schematic unless an
+entry says otherwise.
+
+- **A VDD sense built on a multiple of a threshold voltage spread too far.** VDD/3 from a PMOS diode
+  divider on an NMOS sense device against a long PMOS leak released at 2.08 V at ss_cold and 0.99 V at
+  ff_hot, a ratio of 2.1. Three attempts were made, each with DC sweeps at the three corners:
+  1. the sense device from 0.3 by 3 um to 0.3 by 120 um, with a single or a double leak and a VDD/2 or
+     VDD/3 tap: ratios from 1.78 to 2.22 at 113 to 204 nA, 1.54 to 1.64 only at 0.74 to 0.83 uA;
+  2. a strong leak while the sense is not released and a weak one after, so that the standby current is
+     the weak one: the hold at the weak leak read 1.04 to 1.22 V at ff_hot, under the 1.5 V row;
+  3. a comparator that sets VDD/2 against VDDD itself, with a four-series NMOS tail from VDDD. This one
+     was kept: the thresholds follow VDDD, which the corners pair with VDD, and the release reads 2.22,
+     2.45 and 2.68 V at ss_cold, tt and ff_hot.
+- **A four-diode divider was dead at ss_cold.** At 2.1 V each diode saw 0.53 V, so its current fell to
+  femtoamperes and the tap sat at 0.36 of VDD, held only by capacitances; the release read 2.61 V instead
+  of 2.16. The divider is now two diodes of two 80 um devices each, which conduct at 1.1 V and -40 C.
+- **ngspice stopped on a time step too small as the sense switched or VDD came back from the dip.** Four
+  causes were found by removing one part of the cell at a time:
+  - 24 fF MIM parts on the weak nodes (their 55 mOhm plate resistor leaves a femtosecond pole), taken out;
+  - a chain of four long PMOS devices for the release delay, whose inner nodes floated while the chain was
+    off, now one 0.3 by 200 um device;
+  - the tap source's rppd resistors, first on the switch side, where they floated while the switches
+    were open, and then on the supply side, where one mismatch sample in 90 still stopped as the
+    switches turned off. The source is now the two switches alone, about 50 kOhm each. Their midpoint
+    follows the PMOS against the NMOS, so the tap still moves by -1.9, +363 and -117 mV at tt, ss_cold and
+    ff_hot after the one-shot (tap_step_mv, monitor bench), which the divider settles within the release
+    delay (about four of its time constants at ss_cold);
+  - the hysteresis switch in series with a second input device of the comparator, whose middle node
+    floated while open. It failed in 3 of 30 mismatch samples at tt and 10 of 30 at ss_cold. The
+    hysteresis now comes from a switch across half of the divider's upper diode. That still stopped one
+    sample in 90 as the hold engaged (ff_hot sample 5 with a gate capacitor on the sense's output, tt
+    sample 7 without it), and the tap now has 96 fF to each rail, a capacitive divider that holds it at
+    VDD/2 while the switch moves and on fast VDD edges.
+- **The whole circuit's operating point did not converge with the monitor in the top level.** The ac
+  bench at tt stopped with gmin stepping, source stepping and the transient fallback all failing, while
+  the same deck with the VDDD-good detector converges at once. With the monitor present but not
+  connected, the deck converges too. Connecting only its TAP port, or only its GOOD and GOODB outputs to
+  the level shifters, is enough to break it. Removing one part at a time showed that the release delay,
+  the tap charge and the VDD sense each break it on their own, the VDDD sense with the fast path does
+  not. Nodesets on the monitor's nodes and solver options (itl1, gminsteps, srcsteps) did not help. The
+  macro therefore still uses the VDDD-good detector, and the monitor is held to its rows on its own
+  benches; signoff/pending lists the rest.
+
 ## ADC load
 
 - **With the ADC's 0.2 pF from VOUT to VSS instead of across VOUT and VMID, READY rose 0.145 us before
