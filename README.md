@@ -102,6 +102,34 @@ are not built yet. The datasheet gives every figure with its minimum, typical an
 | worst hold slack, slow and fast Liberty, 5% derate | at least 0 ns | 0.105 ns | seq_flow |
 | routing DRC and antenna violations | 0 | 0 (49 cells) | seq_flow |
 
+### Supply monitor
+
+The supply monitor (cells/monitor.spice) is built and held to rows of its own on two block benches, but
+it is not yet in the top level, which still uses the VDDD-good detector. With the monitor in place the
+whole circuit's operating point did not converge in the ac bench ("Design failures", Supply monitor),
+so the supply-order cases with PD low and the datasheet's supply section wait for it, and
+signoff/pending lists them with the bandpass and notch outputs. The monitor compares VDD/2 from a PMOS
+diode divider with VDDD, charges the mid-rail tap for 1 to 2 us after its VDD sense releases, releases
+GOOD 28 to 40 us after that, and pulls GOOD and VDDD_OK low within 11 ns of a fast VDD dip. The figures
+below come from one run of .ci/run on a clean clone at commit c26c4ed, with PATH=/usr/local/bin:/usr/bin:/bin
+and an empty HOME, on the monitor's schematic (monitor_trip and monitor benches). That run read
+SIGNOFF PASS on all three configurations, and caught all five planted faults, the monitor's among them.
+
+| Figure | Limit (own) | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| VDD release, VDD rising over 200 us (V) | at most 2.9 | 2.447 | 2.224 | 2.682 | monitor_trip |
+| VDD release, 30 mismatch samples at each corner (V) | at most 2.9 | | 2.196 to 2.709 over all 90 | | monitor_trip |
+| VDD hold, VDD falling over 200 us (V) | at least 1.5 | 2.198 | 2.009 | 2.361 | monitor_trip |
+| VDD hold, 30 mismatch samples at each corner (V) | at least 1.5 | | 1.989 to 2.379 over all 90 | | monitor_trip |
+| VDD hysteresis (V) | at least 0.05 | 0.249 | 0.215 | 0.321 | monitor_trip |
+| VDDD release / hold (V) | at most 1.0 / at least 0.6 | 0.801 / 0.775 | 0.862 / 0.837 | 0.703 / 0.673 | monitor_trip |
+| VDDD release / hold, 90 mismatch samples (V) | at most 1.0 / at least 0.6 | | 0.698 to 0.866 / 0.668 to 0.841 | | monitor_trip |
+| VDDD_OK with VDD at 0 V, fraction of VDDD | at most 0.1 | 4.9e-8 | 1.1e-9 | 1.3e-5 | monitor |
+| own current, VDD and VDDD up (uA) | at most 0.3 at ff_hot | | | 0.209 | monitor_trip |
+| tap charge one-shot (us) | 1 to 2 | 1.366 | 1.192 | 1.712 | monitor |
+| GOOD's release delay after the VDD sense (us) | | 32.2 | 28.0 | 40.1 | monitor |
+| VDD at 90% to VDDD_OK at half VDDD, 0.2 us dip to 1.0 V (ns) | at most 200 | 8.47 | 10.83 | 6.80 | monitor |
+
 The runs at the crossings of the specification's ranges, the noise bench among them, are in
 "Crossings of the specification's ranges" (doc/crossings.md). The design failures and their fixes are
 in "Design failures" (doc/failures.md), and the review's findings in doc/design_review.rst.

@@ -375,6 +375,15 @@ entry says otherwise.
   not. Nodesets on the monitor's nodes and solver options (itl1, gminsteps, srcsteps) did not help. The
   macro therefore still uses the VDDD-good detector, and the monitor is held to its rows on its own
   benches; signoff/pending lists the rest.
+- **The supply-order cases with PD low cost too much CPU for CI.** Five cases (VDDD 20 us before VDD, a
+  20 us VDD dropout, a 0.2 us dip to 1.0 V, 100 us VDD and VDDD ramps), each with a 1 uA and a 50 uA
+  macro, were run once at tt while an earlier version of the monitor was in the top level. The first
+  four read READY margins of 0.422, 0.422, 0.422 and 0.425 us, and READY fell 11.7 ns into the dip. Each
+  ran at 9.5 to 10.7 s of CPU per microsecond per macro, and GOOD's release delay makes the records 43
+  to 128 us long, about two CPU hours per corner for the five. The same dip case on the VDDD-good
+  detector never drops READY, and its 100 us VDDD ramp reads -4.88 us: READY rises at a VDDD of 0.83 V
+  while the 1 uA output is still 1.3 mV from its final value. These cases wait for the monitor in the
+  macro and for shorter records.
 
 ## ADC load
 
@@ -437,3 +446,5 @@ below were met while building the model bench.
   row's 0.5 us. The bench now releases PRE 600 ns after EN, past the limit, so that an unsettled branch
   reads over it; the figure at tt stayed 0.155 us (startup bench at tt, outside CI), and the step at
   PRE's release moved from 3.33 to 3.35%.
+- **The offset row lost one mismatch sample once it ran at every corner** (CI on c26c4ed, ss_cold
+  sample 13, "Transient op failed"). It is a stretch row and gates nothing; the sample is left as it is.
