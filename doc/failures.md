@@ -372,9 +372,11 @@ entry says otherwise.
   connected, the deck converges too. Connecting only its TAP port, or only its GOOD and GOODB outputs to
   the level shifters, is enough to break it. Removing one part at a time showed that the release delay,
   the tap charge and the VDD sense each break it on their own, the VDDD sense with the fast path does
-  not. Nodesets on the monitor's nodes and solver options (itl1, gminsteps, srcsteps) did not help. The
-  macro therefore still uses the VDDD-good detector, and the monitor is held to its rows on its own
-  benches; signoff/pending lists the rest.
+  not. Nodesets on the monitor's nodes and solver options (itl1, gminsteps, srcsteps) did not help. With
+  the cell as committed, gmin stepping fails in every such variant, and ngspice's transient fallback
+  reaches GOOD high only once one of the three parts is taken out. The macro therefore still uses the
+  VDDD-good detector, and the monitor is held to its rows on its own benches; signoff/pending lists the
+  rest.
 - **The supply-order cases with PD low cost too much CPU for CI.** Five cases (VDDD 20 us before VDD, a
   20 us VDD dropout, a 0.2 us dip to 1.0 V, 100 us VDD and VDDD ramps), each with a 1 uA and a 50 uA
   macro, were run once at tt while an earlier version of the monitor was in the top level. The first
