@@ -284,7 +284,8 @@ yet and stand in signoff/pending.
        followers while READY stays high, and a 0.2 us dip to 1.0 V is shorter than the detector's 0.27 to
        0.32 us reaction.
      - risks READY over a wrong VOUT
-     - The hold follows VDDD (2.00 V at ss_cold and 2.37 V at ff_hot, against releases of 2.22 and 2.68 V).
+     - The hold follows VDDD (2.01 V at ss_cold and 2.36 V at ff_hot, against releases of 2.22 and 2.68 V,
+       in the CI run on c26c4ed).
        A fast path holds the last VDD on a capacitor, and a dip of more than about a PMOS threshold pulls
        GOOD low and VDDD_OK with it within 11 ns.
      - monitor bench: vdd_dip_reset at every corner; monitor_trip bench: vdd_good_hold

@@ -377,6 +377,12 @@ entry says otherwise.
   reaches GOOD high only once one of the three parts is taken out. The macro therefore still uses the
   VDDD-good detector, and the monitor is held to its rows on its own benches; signoff/pending lists the
   rest.
+- **The monitor bench stops at tt once the tap carries the macro's load.** With the hold cell in its
+  power-down state and the bench's sensor and ADC fixture added to the mid-rail divider on the tap, ngspice
+  stopped on a time step too small 0.5 us after the VDD sense released at tt (one run each at the three
+  corners, the other two ran). Without the fixture it ran, and without the tap source it still stopped, so
+  the release event itself is marginal, as in the whole circuit. The committed bench loads the tap with
+  the mid-rail cell alone, so its tap_step_mv leaves VMID's capacitance out.
 - **The supply-order cases with PD low cost too much CPU for CI.** Five cases (VDDD 20 us before VDD, a
   20 us VDD dropout, a 0.2 us dip to 1.0 V, 100 us VDD and VDDD ramps), each with a 1 uA and a 50 uA
   macro, were run once at tt while an earlier version of the monitor was in the top level. The first
