@@ -85,13 +85,20 @@ def thd(folder):
     return {"thd_db": thd_db(time, signal, THD_FREQUENCY, THD_PERIODS)}
 
 
+def pd_edges(time, pd):
+    """Times at which PD rises and falls, each list in order."""
+    high = pd > 0.5 * pd.max()
+    rises = time[np.flatnonzero(~high[:-1] & high[1:]) + 1]
+    falls = time[np.flatnonzero(high[:-1] & ~high[1:]) + 1]
+    return rises, falls
+
+
 def pd_fall(time, pd):
     """Time at which PD falls; it must fall exactly once in the record."""
-    high = pd > 0.5 * pd.max()
-    falls = np.flatnonzero(high[:-1] & ~high[1:])
+    _, falls = pd_edges(time, pd)
     if len(falls) != 1:
         raise MeasureError(f"PD falls {len(falls)} times in the record, not once")
-    return time[falls[0] + 1]
+    return falls[0]
 
 
 def wake(folder):
@@ -158,7 +165,34 @@ def supply(folder):
     return figures
 
 
-BENCHES = {"ac": ac, "noise": noise, "thd": thd, "wake": wake, "powerup": powerup, "supply": supply}
+SECOND_WAKES = ("pulse", "off")
+
+
+def second_wake(folder):
+    """Three wakes in one record: the first from the power-down operating point, then one after a
+    short PD pulse while awake and one after a longer power-down. Each later wake is read from PD's
+    fall up to the last point before PD rises again, or to the end of the record.
+    """
+    figures, margins = {}, []
+    for name in WAKE_CASES:
+        time, pd, output, ready = columns(folder / f"second_wake_{name}.txt", 4)
+        rises, falls = pd_edges(time, pd)
+        if len(falls) != 3 or len(rises) != 2:
+            raise MeasureError(f"PD falls {len(falls)} times and rises {len(rises)} times, not 3 and 2")
+        before_rise = time[np.searchsorted(time, rises[1]) - 1]
+        for case, start, end in zip(SECOND_WAKES, falls[1:], (before_rise, time[-1])):
+            settled, margin = wake_part(time, output, ready, start, end)
+            figures[f"t_wake_{case}_{name}_us"] = settled * 1e6
+            figures[f"ready_margin_{case}_{name}_us"] = margin * 1e6
+            margins.append(margin)
+    figures["ready_margin_us"] = worst(margins, largest=False) * 1e6
+    figures["t_wake_us"] = worst([figures[f"t_wake_{case}_{name}_us"] for case in SECOND_WAKES
+                                  for name in WAKE_CASES])
+    return figures
+
+
+BENCHES = {"ac": ac, "noise": noise, "thd": thd, "wake": wake, "powerup": powerup, "supply": supply,
+           "second_wake": second_wake}
 
 
 def main(arguments=None):

@@ -41,7 +41,7 @@ def test_ac_fails_on_a_garbled_file(tmp_path, capsys, monkeypatch, request):
 
 
 def test_missing_file_fails(tmp_path, capsys, monkeypatch):
-    for bench in ("ac", "noise", "thd", "wake", "powerup", "supply"):
+    for bench in ("ac", "noise", "thd", "wake", "powerup", "supply", "second_wake"):
         code, figures, err = run(bench, tmp_path, capsys, monkeypatch)
         assert code == 1 and not figures and "missing" in err
 
@@ -192,3 +192,41 @@ def test_supply_without_a_dropout_fails(tmp_path, capsys, monkeypatch):
     supply_file(tmp_path, 0.8e-6, 0.8e-6, dropout=False)
     code, figures, err = run("supply", tmp_path, capsys, monkeypatch)
     assert code == 1 and not figures and "VDDD does not drop" in err
+
+
+def second_wake_files(folder, pulse_settle, off_settle, off=True):
+    # PD falls at 0.5 us, pulses high from 3 to 3.02 us and is high from 9 to 12 us
+    time = np.linspace(0, 18e-6, 36001)
+    pd = np.where((time < 0.5e-6) | ((time >= 3e-6) & (time < 3.02e-6)), 1.2, 0.0)
+    if off:
+        pd = np.where((time >= 9e-6) & (time < 12e-6), 1.2, pd)
+    ready = np.zeros_like(time)
+    for rise, fall in ((1.8e-6, 3e-6), (4.3e-6, 9e-6), (13.3e-6, 18e-6)):
+        ready = np.where((time >= rise) & (time < fall), 1.2, ready)
+    for name, amps in (("50u", 50e-6), ("1u", 1e-6)):
+        output = np.zeros_like(time)
+        for start, end, settle in ((0.5e-6, 3e-6, 0.8e-6), (3.02e-6, 9e-6, pulse_settle),
+                                   (12e-6, 18.1e-6, off_settle)):
+            part = (time >= start) & (time < end)
+            output = np.where(part, step(time, start, -1e4 * amps, settle / np.log(100)), output)
+        np.savetxt(folder / f"second_wake_{name}.txt", np.column_stack([time, pd, output, ready]))
+
+
+@pytest.mark.parametrize("pulse, off", [(1.5e-6, 0.9e-6), (0.9e-6, 1.5e-6)])
+def test_second_wake_reads_each_wake_from_its_own_pd_fall(tmp_path, capsys, monkeypatch, pulse, off):
+    second_wake_files(tmp_path, pulse, off)
+    code, figures, _ = run("second_wake", tmp_path, capsys, monkeypatch)
+    assert code == 0
+    for name in ("50u", "1u"):
+        assert figures[f"t_wake_pulse_{name}_us"] == pytest.approx(pulse * 1e6, rel=0.01)
+        assert figures[f"ready_margin_pulse_{name}_us"] == pytest.approx(1.28 - pulse * 1e6, abs=0.01)
+        assert figures[f"t_wake_off_{name}_us"] == pytest.approx(off * 1e6, rel=0.01)
+        assert figures[f"ready_margin_off_{name}_us"] == pytest.approx(1.3 - off * 1e6, abs=0.01)
+    assert figures["t_wake_us"] == pytest.approx(1.5, rel=0.01)
+    assert figures["ready_margin_us"] == pytest.approx(min(1.28 - pulse * 1e6, 1.3 - off * 1e6), abs=0.01)
+
+
+def test_second_wake_without_the_long_power_down_fails(tmp_path, capsys, monkeypatch):
+    second_wake_files(tmp_path, 0.9e-6, 0.9e-6, off=False)
+    code, figures, err = run("second_wake", tmp_path, capsys, monkeypatch)
+    assert code == 1 and not figures and "PD falls 2 times" in err
