@@ -229,6 +229,11 @@ a run.
      - risks CI on a fresh machine
      - The venv holds its own packages, psutil among them, which the kit's PCell library needs.
      - .ci/run with PATH=/usr/local/bin:/usr/bin:/bin and an empty HOME
+   * - N7
+     - A 20 ns PD pulse left the tap 140 mV high, and READY rose 0.42 us early at the slow-filter crossing.
+     - blocks READY
+     - A low-value divider equalizes the filter nodes before the tap joins them.
+     - second_wake, two rows
 
 Also found, minor: the standby bench's sensor returned to ground, so the 50 uA that the hold cell sinks
 to VSS in power-down was in no counted supply (the bench now feeds the sensor from a source of its own

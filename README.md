@@ -44,7 +44,7 @@ With C1 = C2 = 4 pF and R1 = R2 = R3 = 10 kOhm,
 | DVCC2, NMOS pair, class-A PMOS X stage, Z- (drawn) | cells/dvcc2.spice, layout/dvcc.py |
 | cascode bias tree with filtered gate lines, start-up kicks and power-down switches | cells/bias.spice |
 | rhigh divider, filtered tap and two-stage mid-rail buffer | cells/midrail.spice |
-| precharge and sensor-steering switches | cells/hold.spice |
+| precharge and sensor-steering switches, and the equalizer that holds VMID at mid-rail before the tap joins it | cells/hold.spice |
 | 1.2 V to 3.3 V level shifter | cells/lshift.spice |
 | VDDD-good detector | cells/vgood.spice |
 | supply monitor: VDD and VDDD sense, tap charge, release delay and fast path (on its own benches, not yet in the top level) | cells/monitor.spice |
@@ -53,35 +53,39 @@ With C1 = C2 = 4 pF and R1 = R2 = R3 = 10 kOhm,
 
 ## Results
 
-All figures below come from one run of .ci/run on a clean clone at commit 960613f, with
+All figures below come from one run of .ci/run on a clean clone at commit 257cd37, with
 PATH=/usr/local/bin:/usr/bin:/bin and an empty HOME, which ran `signoff run` on
 signoff/rumba_biquad.toml, signoff/dvcc1.toml and signoff/dvcc2.toml. DVCC1 and DVCC2 were simulated as
 extracted from their drawn layouts (capacitance only), and the other blocks as schematics with the top
-level's estimated wire loads; signoff's table calls these rows "met on the schematic", since the top
-level is a schematic. All three configurations read SIGNOFF PASS, and the four planted faults were caught
-(two in circuits and one in the logic, in the whole circuit's configuration; one in DVCC1's layout). signoff/pending then held one item, the bandpass and notch outputs, which
-are not built yet. The datasheet gives every figure with its minimum, typical and maximum.
+level's estimated wire loads. signoff's table calls these rows "met on the schematic", since the top
+level is a schematic. All three configurations read SIGNOFF PASS, and the five planted faults were caught
+(three in circuits and one in the logic, in the whole circuit's configuration, and one in DVCC1's
+layout). signoff/pending then held four items: the bandpass and notch outputs, the supply monitor in the
+macro, the supply-order cases with PD low, and the datasheet's supply section, none of them built yet.
+The datasheet gives every figure with its minimum, typical and maximum.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | f0 (MHz) | 3.582 to 4.378 at tt | 3.778 | 3.150 | 4.586 | ac |
 | Q | 0.85 to 1.15 | 0.980 | 0.955 | 1.026 | ac |
-| Q, 30 mismatch samples at each corner | 0.85 to 1.15 | 0.957 to 0.999 | 0.934 to 0.976 | 1.004 to 1.048 | ac |
+| Q, 30 mismatch samples at each corner | 0.85 to 1.15 | 0.952 to 1.013 | 0.927 to 0.987 | 0.997 to 1.062 | ac |
 | passband gain (kOhm) | 9.5 to 10.5 at tt | 9.94 | 10.79 | 9.14 | ac |
 | settled DC gain after wake-up (kOhm) | 8.5 to 11.5 | 9.93 | 10.77 | 9.13 | wake |
-| model f0 against the transistors' (%) | at most 3 | 0.064 | 0.263 | 0.089 | model |
+| model f0 against the transistors' (%) | at most 3 | 0.064 | 0.263 | 0.090 | model |
 | wake-up, larger of 1 uA and 50 uA (us) | 2 (stretch 1) | 0.807 | 0.881 | 0.740 | wake |
 | READY after VOUT settled (us) | at least 0 | 0.418 | 0.345 | 0.485 | wake |
-| READY after VOUT settled at ss, 3.0 V, 125 C, slow passives (us) | at least 0 (own) | | 0.070 | | wake |
-| READY after VOUT settled, first wake 60 us after supply-up (us) | at least 0 (own) | | 0.354 | | powerup |
-| READY after VOUT settled, VDDD up 10 us after VDD (us) | at least 0 (own) | 0.422 | 0.352 | 0.485 | supply |
-| READY after VOUT settled, after a 20 us VDDD dropout (us) | at least 0 (own) | 0.422 | 0.352 | 0.485 | supply |
+| READY after VOUT settled at ss, 3.0 V, 125 C, slow passives (us) | at least 0 (own) | | 0.066 | | wake |
+| READY after VOUT settled, wakes after a 20 ns PD pulse and after 3 us of power-down (us) | at least 0 (own) | 0.420 | 0.348 | 0.485 | second_wake |
+| the same at ss, 3.0 V, 125 C, slow passives (us) | at least 0 (own) | | 0.321 | | second_wake |
+| READY after VOUT settled, first wake 60 us after supply-up (us) | at least 0 (own) | | 0.353 | | powerup |
+| READY after VOUT settled, VDDD up 10 us after VDD (us) | at least 0 (own) | 0.422 | 0.351 | 0.485 | supply |
+| READY after VOUT settled, after a 20 us VDDD dropout (us) | at least 0 (own) | 0.421 | 0.352 | 0.485 | supply |
 | active supply current, 50 uA input (mA) | 1.2 at tt | 0.749 | 0.741 | 0.757 | wake |
 | standby current, sequencer as kit cells, CLK running (uA) | 3 at ff_hot | | | 2.49 | standby |
-| supply current, VDD up and VDDD at 0 V (uA) | 3 at ff_hot (own) | 0.51 | 0.33 | 0.89 | supply |
+| supply current, VDD up and VDDD at 0 V (uA) | 3 at ff_hot (own) | 0.51 | 0.34 | 0.89 | supply |
 | output noise, 10 kHz to 10 MHz, at -40 / 27 / 125 C (uVrms) | 300 | 208 / 228 / 253 | 219 / 240 / 264 | 195 / 215 / 240 | noise |
 | THD, 500 kHz, 0.5 Vpp (dB) | -45 | -53.4 | -49.2 | -56.6 | thd |
-| output offset, 30 mismatch samples (mV) | +-30 (stretch) | -18.4 to 13.1 | | | offset |
+| output offset, 30 mismatch samples (mV) | +-30 (stretch) | -12.9 to 14.1 | | | offset |
 | mid-rail loop phase margin (deg) | 60 | 95.1 | 99.7 | 89.1 | midrail_loop |
 | DVCC1 follower phase margin, in the circuit (deg) | 60 | 68.2 | 65.8 | 66.9 | dvcc1_loop |
 | DVCC2 follower phase margin, in the circuit (deg) | 60 | 76.4 | 75.0 | 77.6 | dvcc2_loop |

@@ -39,7 +39,7 @@ response, and every one of them returns to an internal mid-rail VMID, which is t
 | DVCC2 | NMOS differential pair and class-A PMOS X follower, Z- into node B (drawn) |
 | bias | cascode mirror tree from IBIAS, RC-filtered gate lines, start-up kicks and power-down switches |
 | midrail | rhigh divider, filtered tap and a two-stage Miller buffer that drives VMID |
-| hold | precharge switches on nodes A, B and VOUT, and the switches that steer IIN onto node A or to VSS |
+| hold | precharge switches on nodes A, B and VOUT, the switches that steer IIN onto node A or to VSS, and the equalizer that holds VMID at mid-rail before the tap joins it |
 | lshift | 1.2 V to 3.3 V level shifters for EN and PRE, held in the power-down state while GOOD is low |
 | vgood | VDDD-good detector on VDD, with GOOD and GOODB at VDD and VDDD_OK at VDDD |
 | rumba_seq | PD synchroniser, clock gate and the bias and settle counts, in sg13g2 standard cells |
@@ -79,6 +79,14 @@ filter in precharge for 3 cycles while the bias settles, releases it, and raises
 At 10 MHz READY therefore rises 1.2 to 1.3 us after PD falls, depending on the phase of CLK. PD is
 asynchronous, and raising it in any state returns the macro to power-down at once.
 
+The bias lines take a few nanoseconds to die after EN falls, and the DVCCs' PMOS sources outlast their
+NMOS sinks, so the DVCC outputs push charge into the shorted filter nodes. The tap would keep that charge
+for several microseconds and hand it to VMID at the next wake. The hold cell therefore keeps the tap apart
+from VMID for 0.5 to 1.5 us after EN falls, while a 100 kOhm divider holds VMID and the filter nodes at
+mid-rail, and joins them only then. READY rises after VOUT has settled on a wake after any time in
+power-down, from a PD pulse while awake to a power-down long enough for the tap to settle (the READY rows
+below, and "Design failures", Mid-rail and hold).
+
 The VDDD-good detector runs on VDD. While VDDD is below its threshold (0.68 to 0.86 V over the locked
 corners), it holds both level shifters in the power-down state, whatever PD and the sequencer's
 outputs are, and its output VDDD_OK resets the sequencer together with PD, so that flip-flops that come
@@ -86,7 +94,7 @@ back from a VDDD dropout in any state start from reset.
 
 ## Electrical characteristics
 
-The figures come from one run of .ci/run on a clean clone at commit 960613f, in which `signoff run`
+The figures come from one run of .ci/run on a clean clone at commit 257cd37, in which `signoff run`
 simulated every bench at the three locked corners, the noise bench at -40, 27 and 125 C at each of them,
 and 30 mismatch samples where a row asks for them. Typical is tt (3.3 V, 27 C). Minimum and maximum are
 taken over tt, ss_cold (ss, 3.0 V, -40 C, slow passives) and ff_hot (ff, 3.6 V, 125 C, fast passives),
@@ -113,25 +121,27 @@ holds itself.
 | Settled DC gain after wake-up | between the 1 uA and 50 uA inputs | 9.13 | 9.93 | 10.77 | kOhm | 8.5 to 11.5 | X |
 | Pole frequency f0 | complex pole pair | 3.150 | 3.778 | 4.586 | MHz | 3.582 to 4.378 at tt | X |
 | Pole quality factor Q | | 0.955 | 0.980 | 1.026 | | 0.85 to 1.15 | X |
-| Q under mismatch | 30 samples at each corner | 0.934 | | 1.048 | | 0.85 to 1.15 | X |
+| Q under mismatch | 30 samples at each corner | 0.927 | | 1.062 | | 0.85 to 1.15 | X |
 | Output pole, R3 with the ADC's input | real pole of the same fit | 24.4 | 32.1 | 34.4 | MHz | | X |
 | Stopband attenuation | 100 MHz against 1 MHz | 32.0 | 35.1 | 38.7 | dB | | S |
 | THD | 500 kHz, 25 uA +- 25 uA in, 0.5 Vpp out | | -53.4 | -49.2 | dB | at most -45 | X |
 | Output noise | 10 kHz to 10 MHz, from .noise, at -40, 27 and 125 C | 195 | 228 | 264 | uVrms | at most 300 | X |
 | of which the bias tree | the same runs | 41 | 46 | 53 | uVrms | | X |
-| Output offset, untrimmed | 30 mismatch samples at tt | -18.4 | | 13.1 | mV | +-30, stretch | X |
+| Output offset, untrimmed | 30 mismatch samples at tt | -12.9 | | 14.1 | mV | +-30, stretch | X |
 | Wake-up time | PD falling to VOUT within 1%, larger of 1 uA and 50 uA | 0.740 | 0.807 | 0.881 | us | at most 2 (stretch 1) | X |
 | READY after VOUT settled | smaller of 1 uA and 50 uA | 0.345 | 0.418 | 0.485 | us | at least 0 | X |
-| READY after VOUT settled | ss, 3.0 V, 125 C, slow passives, 1 uA | 0.070 | | | us | at least 0, own | X |
-| READY after VOUT settled, first wake | PD held 60 us after the supplies rise, ss_cold | 0.354 | | | us | at least 0, own | X |
-| READY after VOUT settled, VDDD late | VDD up 10 us before VDDD, PD falling 60 us later | 0.352 | 0.422 | 0.485 | us | at least 0, own | X |
-| READY after VOUT settled, VDDD dropout | VDDD at 0 V for 20 us with PD low | 0.352 | 0.422 | 0.485 | us | at least 0, own | X |
-| Wake-up after a VDDD dropout | VDDD back at half its level to VOUT within 1%, PD low | 0.992 | 1.155 | 1.324 | us | | X |
+| READY after VOUT settled | ss, 3.0 V, 125 C, slow passives, 1 uA | 0.066 | | | us | at least 0, own | X |
+| READY after VOUT settled, second wake | after a 20 ns PD pulse and after 3 us of power-down while awake, smaller of 1 uA and 50 uA | 0.348 | 0.420 | 0.485 | us | at least 0, own | X |
+| READY after VOUT settled, second wake | the same, ss, 3.0 V, 125 C, slow passives | 0.321 | | | us | at least 0, own | X |
+| READY after VOUT settled, first wake | PD held 60 us after the supplies rise, ss_cold | 0.353 | | | us | at least 0, own | X |
+| READY after VOUT settled, VDDD late | VDD up 10 us before VDDD, PD falling 60 us later | 0.351 | 0.422 | 0.485 | us | at least 0, own | X |
+| READY after VOUT settled, VDDD dropout | VDDD at 0 V for 20 us with PD low | 0.352 | 0.421 | 0.485 | us | at least 0, own | X |
+| Wake-up after a VDDD dropout | VDDD back at half its level to VOUT within 1%, PD low | 0.991 | 1.155 | 1.325 | us | | X |
 | Supply current, active | 50 uA input, VDD + VDDD + IBIAS | 0.741 | 0.749 | 0.757 | mA | at most 1.2 at tt | X |
 | Supply current, PD high | ff_hot, CLK running at 10 MHz | | | 2.49 | uA | at most 3 at ff_hot | X, gate |
 | of which VDDD | ff_hot, CLK running | | | 1.50 | uA | | X, gate |
 | Sensor current to VSS, PD high | 50 uA sensor, from the sensor's own supply | | | 50 | uA | | X, gate |
-| Supply current, VDDD absent | VDD up, VDDD at 0 V, PD and CLK at 0 V | 0.33 | 0.51 | 0.89 | uA | at most 3 at ff_hot, own | X |
+| Supply current, VDDD absent | VDD up, VDDD at 0 V, PD and CLK at 0 V | 0.34 | 0.51 | 0.89 | uA | at most 3 at ff_hot, own | X |
 | VDDD-good detector, own current | VDD, VDDD present | 104 | 122 | 128 | nA | | X |
 | VDDD-good release | VDDD rising over 1 ms | 0.695 | 0.795 | 0.856 | V | at most 1, own | X |
 | VDDD-good hold | VDDD falling over 1 ms | 0.680 | 0.780 | 0.841 | V | at least 0.6, own | X |
@@ -164,8 +174,9 @@ The noise row's worst point is ss_cold at 125 C (264 uVrms), a temperature outsi
 the row asks for. The model's noise is its own estimate at each corner's own temperature, 5% above the
 noise bench at tt (240 against 228 uVrms). ngspice has no periodic noise analysis, so every noise figure
 here is that of the awake filter from .noise, with the sequencer's outputs held at their ready levels. In
-3 of the 90 mismatch samples of the ac bench and in one run of the noise bench, ngspice found the
-operating point only by its transient fallback, which the sign-off run notes.
+4 of the 90 mismatch samples of the ac bench, in 1 of the 90 of the offset bench and in one run of the
+noise bench, ngspice found the operating point only by its transient fallback, which the sign-off run
+notes.
 
 ### What the loop figures measure
 
@@ -332,7 +343,7 @@ power-up and supply benches keep the RTL in d_cosim.
 
 ## Typical curves
 
-Each picture below was generated by rumba/plots.py from the CI run at commit 960613f, except the model
+Each picture below was generated by rumba/plots.py from the CI run at commit 257cd37, except the model
 sweep, generated by sweep/report.py from `make sweep` at commit fe7e79f, and the layouts, generated by
 layout/plot.py from `make gds`. Each says so in its corner.
 

@@ -418,6 +418,36 @@ entry says otherwise.
   a 0.15 mV tail at VOUT, so a 1 uA input settled 1.81 us after PD fell, 0.79 us after READY (wake at tt).
   The input pair is now 16u/0.5u, and both inputs settle in 0.79 us at tt.
 
+- **READY rose up to 0.42 us before VOUT had settled on a wake that followed a power-down while awake.**
+  At ss, 3.0 V, 125 C with slow passives and a 1 uA input, the second_wake bench (added to commit
+  34dcfd2) read -0.417 us after a 20 ns PD pulse and -0.213 us after 3 us of power-down, against
+  +0.070 us for the first wake in the CI run on 960613f. When PD rose, the precharge switches tied nodes
+  A, B, VOUT and VMID to the tap at once, while the bias lines were still dying. In a probe of the whole
+  circuit at that crossing the NMOS lines fell within about 5 ns and the PMOS lines within 10 to 15 ns,
+  so every DVCC output pushed charge into the shorted nodes, 0.38 pC in all. The tap took 0.24 pC of it
+  and ended 140 mV high, and it returns only through the divider, with a time constant near 4 us at that
+  crossing, so the next wake built VMID from a tap still off its level. The wake and supply benches had
+  started every wake from a settled tap, and the PD pulses of the sequencer's testbench have no analog
+  side. Three attempts, each in a probe of the whole circuit at that crossing:
+  1. The PB and PC pull-ups of the bias cell (XMoff7, XMoff8) at 8 um: the tap still ended about 60 mV
+     high, since EN falls about 4 ns after ENB rises and every output still pushed 30 to 57 fC.
+  2. In addition the NB and NC pull-downs at 4 um: 80 mV, worse, since the NMOS side then stopped
+     earlier still.
+  3. An equalizer in the hold cell. A timer started by EN's fall (0.5 to 1.5 us over the corners) keeps
+     the tap apart from VMID, and meanwhile a 100 kOhm rhigh divider, switched onto VMID, holds the
+     shorted nodes at mid-rail with a time constant of 41 to 86 ns, so the tap never takes that charge.
+     Kept.
+  A first cut drove a single tap switch from a NOR of EN and the timer. It opened faster at a wake than
+  the old switch and kicked the tap by 10.6 mV against 5.0 mV, which took the first wake's margin at the
+  crossing from 0.077 to 0.055 us in a probe. The old switch, with its own drive, now sits in series with
+  a small switch on the tap's side that closes only once the timer has run, and the first wake reads 0.066
+  us there (wake, CI run on 257cd37). The second_wake bench reads 0.420, 0.348 and 0.485 us at tt, ss_cold
+  and ff_hot and 0.321 us at the crossing, in the same run. Runs of the same bench outside CI at the
+  crossing, with the 3 us power-down changed to 0.1, 0.3, 1, 1.5, 2 and 10 us, read 0.074, 0.072, 0.072,
+  0.322, 0.322 and 0.322 us at 1 uA, and a 100 ns pulse during the first wake's settle count 0.054 us
+  (signoff sim on commit 257cd37 with only the PD and CLK waveforms changed, and the record lengthened for
+  10 us). The bench stops CLK outside the wakes, as the supply bench does, which halved its run time.
+
 ## Model
 
 The model's f0 met the 3% row at its first run at every corner, so no attempt at it failed. The failures
