@@ -339,7 +339,7 @@ both corners and prints the worst setup and hold slack and the routing and anten
 flow/spice_netlist.py types the routed netlist out as the kit's sg13g2 cells in SPICE
 (build/flow/rumba_seq.spice, from `make seq-netlist`), and the standby bench runs that netlist with CLK
 running, so the clock gate and the leakage of every cell count in the standby current. The wake,
-power-up and supply benches keep the RTL in d_cosim.
+second-wake, power-up and supply benches keep the RTL in d_cosim.
 
 ## Typical curves
 
