@@ -53,7 +53,7 @@ With C1 = C2 = 4 pF and R1 = R2 = R3 = 10 kOhm,
 
 ## Results
 
-All figures below come from one run of .ci/run on a clean clone at commit 257cd37, with
+All figures below come from one run of .ci/run on a clean clone at commit 7ad3bbc, with
 PATH=/usr/local/bin:/usr/bin:/bin and an empty HOME, which ran `signoff run` on
 signoff/rumba_biquad.toml, signoff/dvcc1.toml and signoff/dvcc2.toml. DVCC1 and DVCC2 were simulated as
 extracted from their drawn layouts (capacitance only), and the other blocks as schematics with the top
@@ -75,8 +75,8 @@ The datasheet gives every figure with its minimum, typical and maximum.
 | wake-up, larger of 1 uA and 50 uA (us) | 2 (stretch 1) | 0.807 | 0.881 | 0.740 | wake |
 | READY after VOUT settled (us) | at least 0 | 0.418 | 0.345 | 0.485 | wake |
 | READY after VOUT settled at ss, 3.0 V, 125 C, slow passives (us) | at least 0 (own) | | 0.066 | | wake |
-| READY after VOUT settled, wakes after a 20 ns PD pulse and after 3 us of power-down (us) | at least 0 (own) | 0.420 | 0.348 | 0.485 | second_wake |
-| the same at ss, 3.0 V, 125 C, slow passives (us) | at least 0 (own) | | 0.321 | | second_wake |
+| READY after VOUT settled, wakes after a 20 ns PD pulse and after 3 us of power-down (us) | at least 0 (own) | 0.420 | 0.347 | 0.485 | second_wake |
+| the same at ss, 3.0 V, 125 C, slow passives (us) | at least 0 (own) | | 0.061 | | second_wake |
 | READY after VOUT settled, first wake 60 us after supply-up (us) | at least 0 (own) | | 0.353 | | powerup |
 | READY after VOUT settled, VDDD up 10 us after VDD (us) | at least 0 (own) | 0.422 | 0.351 | 0.485 | supply |
 | READY after VOUT settled, after a 20 us VDDD dropout (us) | at least 0 (own) | 0.421 | 0.352 | 0.485 | supply |

@@ -419,13 +419,13 @@ entry says otherwise.
   The input pair is now 16u/0.5u, and both inputs settle in 0.79 us at tt.
 
 - **READY rose up to 0.42 us before VOUT had settled on a wake that followed a power-down while awake.**
-  At ss, 3.0 V, 125 C with slow passives and a 1 uA input, the second_wake bench (added to commit
-  34dcfd2) read -0.417 us after a 20 ns PD pulse and -0.213 us after 3 us of power-down, against
+  At ss, 3.0 V, 125 C with slow passives and a 1 uA input, the second_wake bench as first written (added
+  to commit 34dcfd2) read -0.417 us after a 20 ns PD pulse and -0.213 us after 3 us of power-down, against
   +0.070 us for the first wake in the CI run on 960613f. When PD rose, the precharge switches tied nodes
   A, B, VOUT and VMID to the tap at once, while the bias lines were still dying. In a probe of the whole
-  circuit at that crossing the NMOS lines fell within about 5 ns and the PMOS lines within 10 to 15 ns,
-  so every DVCC output pushed charge into the shorted nodes, 0.38 pC in all. The tap took 0.24 pC of it
-  and ended 140 mV high, and it returns only through the divider, with a time constant near 4 us at that
+  circuit at that crossing the NMOS lines fell within about 5 ns and the PMOS lines within 10 to 15 ns, so
+  every DVCC output pushed charge into the shorted nodes, 0.38 pC in all. The tap took 0.24 pC of it and
+  ended 140 mV high, and it returns only through the divider, with a time constant near 4 us at that
   crossing, so the next wake built VMID from a tap still off its level. The wake and supply benches had
   started every wake from a settled tap, and the PD pulses of the sequencer's testbench have no analog
   side. Three attempts, each in a probe of the whole circuit at that crossing:
@@ -440,13 +440,19 @@ entry says otherwise.
   A first cut drove a single tap switch from a NOR of EN and the timer. It opened faster at a wake than
   the old switch and kicked the tap by 10.6 mV against 5.0 mV, which took the first wake's margin at the
   crossing from 0.077 to 0.055 us in a probe. The old switch, with its own drive, now sits in series with
-  a small switch on the tap's side that closes only once the timer has run, and the first wake reads 0.066
-  us there (wake, CI run on 257cd37). The second_wake bench reads 0.420, 0.348 and 0.485 us at tt, ss_cold
-  and ff_hot and 0.321 us at the crossing, in the same run. Runs of the same bench outside CI at the
-  crossing, with the 3 us power-down changed to 0.1, 0.3, 1, 1.5, 2 and 10 us, read 0.074, 0.072, 0.072,
-  0.322, 0.322 and 0.322 us at 1 uA, and a 100 ns pulse during the first wake's settle count 0.054 us
-  (signoff sim on commit 257cd37 with only the PD and CLK waveforms changed, and the record lengthened for
-  10 us). The bench stops CLK outside the wakes, as the supply bench does, which halved its run time.
+  a small switch on the tap's side that closes only once the timer has run. In the CI run on 7ad3bbc the
+  first wake reads 0.066 us at the crossing (wake), and the second_wake bench reads 0.420, 0.347 and 0.485
+  us at tt, ss_cold and ff_hot and 0.061 us at the crossing. Runs of the same bench outside CI at the
+  crossing, with the 3 us power-down changed to 0.1, 0.3, 1, 1.5, 2 and 10 us, read 0.077, 0.072, 0.069,
+  0.075, 0.071 and 0.060 us at 1 uA, and a 100 ns pulse during the first wake's settle count 0.050 us
+  (signoff sim on commit 7ad3bbc with only the PD and CLK waveforms changed, and the record lengthened so
+  that each wake is read for 9 us). The bench stops CLK outside the wakes, as the supply bench does, which
+  halved its run time.
+- **The second_wake bench first read each later wake for 6 us**, 3 us less than the wake bench reads the
+  first. At the crossing the window ended while VMID was still drifting, so the 1 uA output's settled
+  value moved with it. The bench read 0.321 us there, and 0.322 us after 1.5 to 10 us of power-down, where
+  9 us reads 0.061 and 0.060 to 0.075 us (signoff sim on 257cd37 and 7ad3bbc). Each later wake is now read
+  for about 9 us.
 
 ## Model
 
