@@ -38,10 +38,11 @@ gds: venv
 plots: gds
 	python3 layout/plot.py
 
-# LU.b and wide-metal spacing on the drawn DVCCs
+# LU.b and wide-metal spacing on the drawn DVCCs, and the body net of each of their resistors
 .PHONY: rules
 rules: gds
 	python3 layout/rules.py build/gds/dvcc1.gds build/gds/dvcc2.gds
+	python3 layout/bodies.py build/gds/dvcc1.gds build/gds/dvcc2.gds
 
 # Main job at typical: the response, wake-up and noise of the whole circuit
 typical: venv cosim gds
