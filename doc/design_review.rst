@@ -234,6 +234,12 @@ a run.
      - blocks READY
      - A low-value divider equalizes the filter nodes before the tap joins them.
      - second_wake, two rows
+   * - N8
+     - DVCC1's Rz lay in the p band's n-well: body VDD as extracted, VSS in the schematic. LVS compares
+       rppd by its ends only.
+     - layout differs from schematic
+     - N-well cut away 1.3 um around Rz.
+     - body check of make rules; planted whole well in its tests
 
 Also found, minor: the standby bench's sensor returned to ground, so the 50 uA that the hold cell sinks
 to VSS in power-down was in no counted supply (the bench now feeds the sensor from a source of its own

@@ -250,6 +250,12 @@ class Resistor:
     def stub_start(self, kind, side):
         return self.y + self.height - 0.1 if side == "up" else self.y + 0.1
 
+    def footprint(self):
+        """The box of the PCell as placed, turned a quarter to the right."""
+        (x0, y0), (x1, y1) = self.cell.bounding_box()
+        left, top = self.x + self.body_start, self.y + self.device.w
+        return left + y0, top - x1, left + y1, top - x0
+
 
 class Band:
     def __init__(self, index, kind):
@@ -708,11 +714,27 @@ def draw(cell_name, kit, library, folder=None):
             if kind == "n":
                 top.rect("pSD", x0 - 0.03, lower - 0.03, x0 + STRIP + 0.03, upper + STRIP + 0.03)
 
-    # Wells, thick oxide and p+ implant
+    # Wells, thick oxide and p+ implant. Rz's body is the well or substrate under it, so a p band's well
+    # is cut away around a resistor whose schematic puts its body on VSS.
     pstrips = [y0 for kind, y0 in strips if kind == "p"]
+    body = rz.device.nets[2]
+    if body != RAILS[zone.kind]:
+        if zone.kind == "n":
+            sys.exit(f"{cell_name}: {rz.device.name} has its body on {body}, and an n band has no well to give it")
+        if body != "VSS":
+            sys.exit(f"{cell_name}: {rz.device.name} has its body on {body}, neither the well's VDD nor VSS")
     if pstrips:
-        top.rect("NWell", ring[0] - WELL_MARGIN, min(pstrips) - WELL_MARGIN,
-                 ring[1] + WELL_MARGIN, max(pstrips) + STRIP + WELL_MARGIN)
+        well = (ring[0] - WELL_MARGIN, min(pstrips) - WELL_MARGIN, ring[1] + WELL_MARGIN,
+                max(pstrips) + STRIP + WELL_MARGIN)
+        if zone.kind == "p" and body == "VSS":
+            x0, y0, x1, y1 = rz.footprint()
+            hole = (x0 - WELL_MARGIN, y0 - WELL_MARGIN, x1 + WELL_MARGIN, y1 + WELL_MARGIN)
+            top.rect("NWell", well[0], well[1], well[2], hole[1])
+            top.rect("NWell", well[0], hole[3], well[2], well[3])
+            top.rect("NWell", well[0], hole[1], hole[0], hole[3])
+            top.rect("NWell", hole[2], hole[1], well[2], hole[3])
+        else:
+            top.rect("NWell", *well)
     top.rect("ThickGateOx", ring[0] - 0.5, -0.5, ring[1] + 0.5, cell_top + 0.5)
     for band in bands:
         if band.kind != "p":

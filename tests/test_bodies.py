@@ -1,4 +1,6 @@
 import os
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -147,3 +149,19 @@ def test_gds_without_the_cell_fails(tmp_path, capsys, kit):
                                           ("1meg", 1e6), ("3", 3.0)])
 def test_values(text, number):
     assert bodies.value(text) == pytest.approx(number)
+
+
+def test_planted_rz_in_the_well(tmp_path, capsys):
+    """The drawn DVCCs with the test bug that leaves the n-well whole under DVCC1's Rz."""
+    root = Path(__file__).resolve().parent.parent
+    shutil.copytree(root / "layout", tmp_path / "layout", ignore=shutil.ignore_patterns("__pycache__"))
+    subprocess.run(["patch", "-p1", "-i", str(root / "tests" / "cases" / "rz_in_well.patch")], cwd=tmp_path,
+                   check=True, capture_output=True)
+    out = tmp_path / "gds"
+    subprocess.run([sys.executable, str(tmp_path / "layout" / "dvcc.py"), "--cells", str(root / "cells"),
+                    "--out", str(out)], check=True, capture_output=True)
+    paths = [out / "dvcc1.gds", out / "dvcc2.gds"]
+    code, lines = check(capsys, paths, str(root / "cells" / "{cell}.spice"))
+    assert code == 1
+    assert lines[0] == f"{paths[0]}: dvcc1: body: rppd w=2 l=17 um (XRz): body on VSS in the schematic, VDD as extracted"
+    assert lines[-1] == "bodies: 2 files, 1 body faults: FAIL"

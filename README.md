@@ -140,7 +140,7 @@ in "Design failures" (doc/failures.md), and the review's findings in doc/design_
 
 ## Getting started
 
-On a machine with the PDK under PDK_ROOT (/opt/pdk unless set), ngspice, Icarus Verilog and `signoff`,
+On a machine with the PDK under PDK_ROOT (/opt/pdk unless set), ngspice, Icarus Verilog, Magic and `signoff`,
 two commands do the rest. The first runs the main job at typical (the response, wake-up and noise of the
 whole circuit), and the second runs the tests of the measurement code. Each first makes a venv in
 build/venv from the system's python3 with the packages of requirements.txt, and every Python step of the
@@ -160,9 +160,9 @@ the specification's locked limits (signoff/rumba_biquad.limits.toml, included by
 the model bench, the sequencer's testbench, reset test and flow, and the planted faults. Its last line is
 the verdict, and only SIGNOFF PASS is signed off. Anything still open stands in signoff/pending with its
 reason. CI (.ci/run) installs what it uses into the same venv, builds the sequencer model, both DVCC
-layouts and the sequencer's gate-level netlist, runs our own rule script and the tests, runs
-`signoff run` on each configuration in signoff/ (the whole circuit, DVCC1 and DVCC2) and prints
-signoff/pending. Three records are too long for CI and are run by make targets, with their results
+layouts and the sequencer's gate-level netlist, runs our own layout checks (`make rules`: the rule script
+and the check of each drawn resistor's body net) and the tests, runs `signoff run` on each configuration
+in signoff/ (the whole circuit, DVCC1 and DVCC2) and prints signoff/pending. Three records are too long for CI and are run by make targets, with their results
 committed: `make crossings` (doc/crossings.md), `make sweep` (doc/sweep.md) and `make stopband` (the
 stopband floor in the datasheet's application notes).
 
@@ -178,9 +178,9 @@ stopband floor in the datasheet's application notes).
 | rumba/ | measurement code used by the benches' post scripts, the model, its bench and the datasheet plots |
 | sizing/ | gm/ID tables of sg13_hv_nmos and sg13_hv_pmos, and their generator |
 | signoff/ | the sign-off configurations, the locked limits and the open items |
-| layout/ | the DVCC layout script, its picture generator and our own rule script |
+| layout/ | the DVCC layout script, its picture generator, our own rule script and resistor-body check |
 | crossings/ | the crossing corners, their runner and their report generator |
 | sweep/ | the model sweep's runner and report generator |
 | studies/ | the configuration of the stopband run |
-| tests/ | tests of the measurement code, the model, the flow scripts and the rule script, their inputs, and the planted faults |
+| tests/ | tests of the measurement code, the model, the flow scripts, the rule script and the body check, their inputs, and the planted faults |
 | doc/ | datasheet, design review, design failures, the crossings and sweep reports, fitted model parameters and the pictures |

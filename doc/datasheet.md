@@ -257,7 +257,9 @@ with Cc over it, the output cascodes, and the X array. The X device and its thre
 gain. The input pair, XM3/XM4 and the flip mirrors are drawn ABBA with dummies at both ends. No Metal3
 crosses a transistor; risers run in lanes between device groups. X and XS stay at least 14.6 um (DVCC1)
 and 9.3 um (DVCC2) from any Z output on Metal1. Cx lies over the guard ring's edge and the X riser, and
-its size is set so that X keeps its schematic total as extracted (within 1 fF at every corner).
+its size is set so that X keeps its schematic total as extracted (within 1 fF at every corner). Rz lies
+over the substrate, the body on VSS that its schematic gives it: in DVCC1, whose Rz shares a p band with
+the input pair, the n-well is cut away 1.3 um around the resistor.
 
 | Cell | Size, bounding box from `make gds` | Area, signoff figure | Devices in LVS |
 |---|---|---|---|
@@ -290,8 +292,10 @@ each cell.
 Each DVCC has a configuration of its own (signoff/dvcc1.toml, signoff/dvcc2.toml) in which the kit's
 KLayout deck runs DRC, Magic and netgen run LVS against the cell's netlist, and the follower loop is
 simulated on the extracted cell alone. Both read SIGNOFF PASS in the CI run named above, and the planted
-layout fault of DVCC1 (a missing via that splits G) is caught by LVS. layout/rules.py (`make rules`)
-measures two of the kit's rules on both GDS with our own code: LU.b and the wide-metal spacing rules.
+layout fault of DVCC1 (a missing via that splits G) is caught by LVS. `make rules` runs two checks of
+our own on both GDS: layout/rules.py measures two of the kit's rules, LU.b and the wide-metal spacing
+rules, and layout/bodies.py compares the body net of each rppd and rhigh, as Magic extracts it from the
+flattened cell, with its schematic's, which the LVS check does not compare.
 The other blocks and the top level are not drawn yet.
 
 ## Model

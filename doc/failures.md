@@ -271,6 +271,12 @@ output on Metal1, every port on the cell's edge, and Cc, Cx and Rz inside the ba
   between G and D (14.7 and 14.8, kept), risers 3.6 um apart (no gain), and the pair's drains turned to
   the well edge, which shortens both risers (13.9 and 14.5 fF with the old sizes, kept).
 - **In DVCC2, G had 0.7 fF to Cc's bottom plate** over the G end of Rz. The plate now stops 1 um short.
+- **DVCC1's Rz lay inside the n-well of its p band**, so Magic's flat extraction put its body on VDD
+  where the schematic puts it on VSS. The lvs check compares rppd by its two ends only and passed. A body
+  check of our own (`make rules`) reported it, and the n-well is now cut away 1.3 um around Rz, which
+  lies over the substrate as its schematic says. DVCC2's Rz lies in an n band and always matched. With
+  the cut well, dvcc1_loop read the same zphase (-1.456 and -2.451 deg) and phase margin (68.25 and
+  66.93 deg) at tt and ff_hot as in the CI run on 7ad3bbc (`signoff sim` at each corner, outside CI).
 - **The first place for Cx left a 5.5 um strip that held only Cx.** Cx now lies over the guard ring's
   edge and the X riser.
 - **X came out 2 to 3 fF under its schematic total**, since its tracks are shorter. With the schematic's
