@@ -72,7 +72,7 @@ The datasheet gives every figure with its minimum, typical and maximum.
 | passband gain (kOhm) | 9.5 to 10.5 at tt | 9.94 | 10.79 | 9.14 | ac |
 | settled DC gain after wake-up (kOhm) | 8.5 to 11.5 | 9.93 | 10.77 | 9.13 | wake |
 | model f0 against the transistors' (%) | at most 3 | 0.064 | 0.263 | 0.090 | model |
-| wake-up, larger of 1 uA and 50 uA (us) | 2 (stretch 1) | 0.807 | 0.881 | 0.740 | wake |
+| wake-up, larger of 1 uA and 50 uA (us) | 2 (stretch 1, missed at ss, 3.0 V, 125 C, slow passives: 1.16 in the crossing run) | 0.807 | 0.881 | 0.740 | wake |
 | READY after VOUT settled (us) | at least 0 | 0.418 | 0.345 | 0.485 | wake |
 | READY after VOUT settled at ss, 3.0 V, 125 C, slow passives (us) | at least 0 (own) | | 0.066 | | wake |
 | READY after VOUT settled, wakes after a 20 ns PD pulse and after 3 us of power-down (us) | at least 0 (own) | 0.420 | 0.347 | 0.485 | second_wake |

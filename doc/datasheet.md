@@ -50,7 +50,7 @@ response, and every one of them returns to an internal mid-rail VMID, which is t
 |---|---|---|---|
 | VDD, VSS | supply | 3.0 to 3.6 V | analog supply and ground |
 | VDDD | supply | 1.08 to 1.32 V | sequencer and level-shifter inputs |
-| IIN | input | analog | sensor current, 0 to 50 uA into the pin |
+| IIN | input | analog | sensor current, 0 to 50 uA into the pin, source capacitance at most 0.2 pF |
 | VOUT | output | analog | lowpass output, -10 kOhm, read against VMID |
 | VMID | output | analog | mid-rail, reference for the ADC |
 | IBIAS | input | analog | 10 uA reference sunk by the macro |
@@ -128,7 +128,7 @@ holds itself.
 | Output noise | 10 kHz to 10 MHz, from .noise, at -40, 27 and 125 C | 195 | 228 | 264 | uVrms | at most 300 | X |
 | of which the bias tree | the same runs | 41 | 46 | 53 | uVrms | | X |
 | Output offset, untrimmed | 30 mismatch samples at tt | -12.9 | | 14.1 | mV | +-30, stretch | X |
-| Wake-up time | PD falling to VOUT within 1%, larger of 1 uA and 50 uA | 0.740 | 0.807 | 0.881 | us | at most 2 (stretch 1) | X |
+| Wake-up time | PD falling to VOUT within 1%, larger of 1 uA and 50 uA | 0.740 | 0.807 | 0.881 | us | at most 2 (stretch 1, missed at ss, 3.0 V, 125 C, slow passives: 1.16 us in the crossing run) | X |
 | READY after VOUT settled | smaller of 1 uA and 50 uA | 0.345 | 0.418 | 0.485 | us | at least 0 | X |
 | READY after VOUT settled | ss, 3.0 V, 125 C, slow passives, 1 uA | 0.066 | | | us | at least 0, own | X |
 | READY after VOUT settled, second wake | after a 20 ns PD pulse and after 3 us of power-down while awake, smaller of 1 uA and 50 uA | 0.347 | 0.420 | 0.485 | us | at least 0, own | X |
@@ -238,8 +238,10 @@ buffer's stability has been shown only with the ADC's input and the top level's 
 
 ### Input range and bias
 
-IIN takes 0 to 50 uA into the pin and VOUT then swings 0 to -0.5 V about VMID. IBIAS takes a 10 uA reference
-current into the pin from a source that can stand the pin being pulled to VDD in power-down (a PMOS mirror, as in the
+IIN takes 0 to 50 uA into the pin and VOUT then swings 0 to -0.5 V about VMID. The sensor's capacitance
+reaches node A through the hold switch and adds to C1: every figure here was taken with 0.2 pF on IIN,
+and more lowers Q and f0 and can take them below their rows. IBIAS takes a 10 uA reference current into
+the pin from a source that can stand the pin being pulled to VDD in power-down (a PMOS mirror, as in the
 benches). CLK must run while the macro wakes. Stopping it while awake only pauses the sequencer's count,
 and the testbench shows that READY then rises as many clock cycles after PD fell as it would have.
 
