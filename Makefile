@@ -53,6 +53,20 @@ typical: venv cosim gds
 gmid: venv
 	python3 sizing/gmid.py
 
+# Newton's start for the ac and offset benches, from the ac bench's operating point at each corner,
+# into benches/awake_start.inc, committed. Run it again when a netlist of the macro changes.
+START_CORNERS := tt ss_cold ff_hot
+.PHONY: awake-start
+awake-start: venv cosim gds
+	# signoff sim exits 1 where a row of tt alone reads as missed at another corner; the runs are
+	# read below, and a missing one stops the script
+	for corner in $(START_CORNERS); do \
+	  signoff sim signoff/rumba_biquad.toml ac --corner $$corner --out build/awake_start/$$corner || true; \
+	done
+	python3 -m rumba.nodeset benches/awake_start.inc \
+	  $(foreach corner,$(START_CORNERS),build/awake_start/$(corner)/spec/ac/$(corner)) \
+	  --source "signoff sim of the netlist at commit $$(git rev-parse --short HEAD)"
+
 # Block benches at the crossings of the specification's ranges, once and outside CI, into doc/crossings.md
 .PHONY: crossings
 crossings: venv cosim gds

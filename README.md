@@ -175,7 +175,7 @@ stopband floor in the datasheet's application notes).
 | tb/ | the sequencer's self-checking testbench and its reset test |
 | flow/ | the sequencer's stock-flow configuration, its run script, report reader and SPICE netlist writer |
 | benches/ | ngspice testbenches and their shared fixtures |
-| rumba/ | measurement code used by the benches' post scripts, the model, its bench and the datasheet plots |
+| rumba/ | measurement code used by the benches' post scripts, the model, its bench, the datasheet plots and the generator of the ac and offset benches' Newton start (`make awake-start`) |
 | sizing/ | gm/ID tables of sg13_hv_nmos and sg13_hv_pmos, and their generator |
 | signoff/ | the sign-off configurations, the locked limits and the open items |
 | layout/ | the DVCC layout script, its picture generator, our own rule script and resistor-body check |

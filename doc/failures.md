@@ -498,3 +498,34 @@ below were met while building the model bench.
   PRE's release moved from 3.33 to 3.35%.
 - **The offset row lost one mismatch sample once it ran at every corner** (CI on c26c4ed, ss_cold
   sample 13, "Transient op failed"). It is a stretch row and gates nothing; the sample is left as it is.
+
+## Operating point of the whole circuit
+
+- **An ac sample found no operating point** in the CI run on b938af7 (ss_cold sample 19): Newton, gmin
+  and source stepping failed, and ngspice's transient fallback stopped on "timestep too small". So
+  q_mismatch held 89 of 90 values and the whole circuit read SIGNOFF FAIL. The run on 7ad3bbc had
+  solved every sample, four of them only through the transient fallback. The extracted DVCC1 with Rz's
+  body on VSS, whose figures moved by less than 1e-6, only changed which samples fail.
+- **The failing samples move with every change of the solver's path.** Each of these, tried on the 30
+  ac samples at ss_cold (`signoff sim`, outside CI), left one to five others without an operating
+  point: the filter's nodes started at mid-rail, KLU alone, the logic nodes started at their awake
+  levels, a finer gmin stepping, noopiter, and a looser reltol.
+- **Where it stalls.** On ss_cold sample 18, dynamic gmin stepping stalled at 1.6 uS per node. In op
+  runs with every node shunted by 0.6 and then 0.64 MOhm, the level shifters' outputs flip between the
+  two. In a trial that was not kept, a sense device ten times wider in the VDDD-good detector let 11 of
+  12 such samples converge directly; its sense node, near the detector's trip at 1.08 V and -40 C, is
+  held only weakly.
+- **The transient fallback is no operating point.** It stops after 10 us. On three offset samples at
+  ss_cold it read up to 0.2 mV from the figure of the converged operating point (sample 27: 10.561
+  against 10.759 mV), and with a 1 us supply ramp it read -0.83 mV there.
+- **Mended** in the ac and offset benches, which run the mismatch samples: Newton starts at the awake
+  operating point of the run's corner, each node's value at tt, ss_cold and ff_hot chosen by VDD
+  (benches/awake_start.inc, from `make awake-start`). A start at the tt operating point alone, with
+  nodes written against VDD, VDD/2 or VDDD, still left one ac sample without an operating point
+  (ss_cold sample 27), and with KLU one ac and four offset samples reached it only through the
+  transient fallback, one ac sample 4% off. With the start of each corner, every run of the two
+  benches at the three corners converged by Newton or gmin stepping, none through the fallback
+  (`signoff sim` at each corner, outside CI). Against the CI run on b938af7 the ac response moved by
+  at most 4e-6 of itself, and the three offset samples that had taken the fallback moved by 0.19 to
+  0.20 mV to their converged figures. The other awake benches keep the 0 V start. A later netlist may
+  leave a sample without an operating point again; the start is then written again first.
