@@ -15,6 +15,9 @@ import tempfile
 from pathlib import Path
 
 SUPPLIES = {"vdd", "vddd", "vref", "vmirror"}
+# Names that only an extraction gives (Magic's device instances and unlabelled nets), which a run with
+# the schematic of that cell, as under a planted fault, lacks; ngspice refuses a .nodeset on a missing node
+EXTRACTED = re.compile(r"^(x\d+|net_.*)$")
 VDD_PARAM = re.compile(r"^\.param vdd=([0-9.]+)\s*$", re.MULTILINE)
 
 # The ac bench's analysis, replaced by a listing of the operating point
@@ -44,6 +47,8 @@ def read_listing(text):
             continue
         name = fields[0]
         if name.startswith("n.") or "#" in name or "branch" in name or name in SUPPLIES:
+            continue
+        if any(EXTRACTED.match(part) for part in name.split(".")):
             continue
         try:
             nodes[name] = float(fields[2])

@@ -19,6 +19,12 @@ def test_listing_keeps_nodes_only():
     assert nodeset.read_listing(text) == {"vout": 1.4016, "xdut.xcore.a": 1.9029}
 
 
+def test_listing_leaves_out_names_of_an_extraction():
+    text = "\n".join(["xdut.xcore.xdvcc1.g = 1.0395", "xdut.xcore.xdvcc1.x60.dt = 0.0",
+                      "xdut.xcore.xdvcc1.net_13_12_38_98 = 0.0", "xdut.xcore.xmid.xupper1.dt = 0.0"])
+    assert nodeset.read_listing(text) == {"xdut.xcore.xdvcc1.g": 1.0395, "xdut.xcore.xmid.xupper1.dt": 0.0}
+
+
 def test_listing_without_nodes_fails():
     with pytest.raises(nodeset.NodesetError, match="no node voltages"):
         nodeset.read_listing("Circuit: * run at tt\n")

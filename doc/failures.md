@@ -520,7 +520,9 @@ below were met while building the model bench.
   against 10.759 mV), and with a 1 us supply ramp it read -0.83 mV there.
 - **Mended** in the ac and offset benches, which run the mismatch samples: Newton starts at the awake
   operating point of the run's corner, each node's value at tt, ss_cold and ff_hot chosen by VDD
-  (benches/awake_start.inc, from `make awake-start`). A start at the tt operating point alone, with
+  (benches/awake_start.inc, from `make awake-start`). Nodes that only an extraction names are left
+  out, since a planted fault runs that cell as its schematic, and ngspice refuses a .nodeset on a
+  missing node; the first CI run with the start failed that way. A start at the tt operating point alone, with
   nodes written against VDD, VDD/2 or VDDD, still left one ac sample without an operating point
   (ss_cold sample 27), and with KLU one ac and four offset samples reached it only through the
   transient fallback, one ac sample 4% off. With the start of each corner, every run of the two
