@@ -53,15 +53,16 @@ With C1 = C2 = 4 pF and R1 = R2 = R3 = 10 kOhm,
 
 ## Results
 
-All figures below come from one run of .ci/run on a clean clone at commit 7ad3bbc, with
+All figures below come from one run of .ci/run on a clean clone at commit 7140503, with
 PATH=/usr/local/bin:/usr/bin:/bin and an empty HOME, which ran `signoff run` on
 signoff/rumba_biquad.toml, signoff/dvcc1.toml and signoff/dvcc2.toml. DVCC1 and DVCC2 were simulated as
 extracted from their drawn layouts (capacitance only), and the other blocks as schematics with the top
 level's estimated wire loads. signoff's table calls these rows "met on the schematic", since the top
 level is a schematic. All three configurations read SIGNOFF PASS, and the five planted faults were caught
 (three in circuits and one in the logic, in the whole circuit's configuration, and one in DVCC1's
-layout). signoff/pending then held four items: the bandpass and notch outputs, the supply monitor in the
-macro, the supply-order cases with PD low, and the datasheet's supply section, none of them built yet.
+layout). signoff/pending then held five items: the bandpass and notch outputs, the supply monitor in the
+macro, the supply-order cases with PD low, and the datasheet's supply section, none of them built yet,
+and the resistor bodies, which the lvs check does not compare and our own check of `make rules` does.
 The datasheet gives every figure with its minimum, typical and maximum.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
