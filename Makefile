@@ -58,13 +58,12 @@ gmid: venv
 START_CORNERS := tt ss_cold ff_hot
 .PHONY: awake-start
 awake-start: venv cosim gds
-	# signoff sim exits 1 where a row of tt alone reads as missed at another corner; the runs are
-	# read below, and a missing one stops the script
-	for corner in $(START_CORNERS); do \
-	  signoff sim signoff/rumba_biquad.toml ac --corner $$corner --out build/awake_start/$$corner || true; \
-	done
+	# The nominal run of each corner, without the mismatch samples. signoff sim exits 1 where a row of
+	# tt alone reads as missed at another corner; the runs are read below, and a missing one stops it.
+	signoff sim signoff/rumba_biquad.toml ac --corner tt,ss_cold,ff_hot \
+	  --samples 0 --out build/awake_start || true
 	python3 -m rumba.nodeset benches/awake_start.inc \
-	  $(foreach corner,$(START_CORNERS),build/awake_start/$(corner)/spec/ac/$(corner)) \
+	  $(foreach corner,$(START_CORNERS),build/awake_start/spec/ac/$(corner)) \
 	  --source "signoff sim of the netlist at commit $$(git rev-parse --short HEAD)"
 
 # Block benches at the crossings of the specification's ranges, once and outside CI, into doc/crossings.md

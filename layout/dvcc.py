@@ -119,17 +119,22 @@ def read_schematic(cell, folder=None):
     return ports, devices
 
 
+def pcell_library():
+    """KLayout's database module, with the kit's SG13_dev PCell library registered in it."""
+    for path in KIT, KIT / "pycell4klayout-api" / "source" / "python":
+        if str(path) not in sys.path:
+            sys.path.append(str(path))
+    import klayout.db as kdb
+    sys.modules["pya"] = kdb
+    import sg13g2_pycell_lib  # noqa: F401  registers the SG13_dev library
+    return kdb
+
+
 class Kit:
     """The kit's PCells, drawn one at a time by KLayout and read back into gdstk."""
 
     def __init__(self, library):
-        for path in KIT, KIT / "pycell4klayout-api" / "source" / "python":
-            if str(path) not in sys.path:
-                sys.path.append(str(path))
-        import klayout.db as kdb
-        sys.modules["pya"] = kdb
-        import sg13g2_pycell_lib  # noqa: F401  registers the SG13_dev library
-        self.kdb, self.library, self.cells = kdb, library, {}
+        self.kdb, self.library, self.cells = pcell_library(), library, {}
 
     def cell(self, name, **params):
         key = name + "_" + "_".join(f"{k}{v}" for k, v in sorted(params.items()))

@@ -1,4 +1,3 @@
-import os
 import shutil
 import subprocess
 import sys
@@ -8,20 +7,15 @@ import klayout.db as db
 import pytest
 
 from layout import bodies
+from layout.dvcc import pcell_library
 from layers import numbers
 
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout" / "python"
 LAYER = numbers("NWell", "Metal1", "Metal1.pin")
 
 
 @pytest.fixture(scope="module")
 def kit():
-    for path in KIT, KIT / "pycell4klayout-api" / "source" / "python":
-        if str(path) not in sys.path:
-            sys.path.append(str(path))
-    sys.modules["pya"] = db
-    import sg13g2_pycell_lib  # noqa: F401  registers the SG13_dev library
-    return db
+    return pcell_library()
 
 
 def draw(tmp_path, name, in_well, resistor="rppd"):
